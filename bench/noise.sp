@@ -1,0 +1,52 @@
+* noise.sp   Input-referred noise estimate of the frozen hold
+
+* ==============================================================================
+* noise.sp   Input-referred noise estimate of the frozen hold
+* ==============================================================================
+
+.include ../spice/cestwopathhold.spice
+.include fixture.inc
+.include hold.inc
+
+xdut vdd 0 vinp vinn voutp voutn clk speed ibias vcm cestwopathhold
+
+.param vdd    = 3.3
+.param tper   = 50n
+.param edge   = 0.375n
+.param pulses = 30
+.param tstop  = 'pulses*tper + 500n'
+
+* supply, speed and a clock that stops low after its last pulse, so path A holds
+vdd    vdd       0 DC {vdd} PWL(0 0 100n {vdd})
+vspeed speed     vdd 0
+vclk   clksource 0 PULSE(0 {vdd} {tper/4} {edge} {edge} {tper/2 - edge} {tper} {pulses})
+
+* quiet input at the common mode
+vsigp  sigp      0 DC 1.4 AC 1
+vsign  sign      0 1.4
+
+* absolute temperature for kT/C, and the sampling capacitance at this corner
+btemp  kelvin    0 V = temper + 273.15
+.csparam sampling = {1p*cap_carea/1.5e-15}
+
+.tran 0.1n {tstop} uic
+
+* The phase generator is a latch, so the frozen state is named to guide the operating point.
+.nodeset v(xdut.p1)=0 v(xdut.p1e)=0 v(xdut.p1b)={vdd} v(xdut.p2)={vdd} v(xdut.p2e)={vdd} v(xdut.p2b)=0
+
+.control
+run
+.include hold_control.inc
+
+* output noise of the hold loop over the hold gain, which is one by construction
+* Without noopiter the noise analysis stops in its own operating point, which needs gmin stepping.
+option noopiter
+noise v(voutp,voutn) vsigp dec 20 10k 10G
+setplot noise2
+let output_uv = 1e6*onoise_total
+let ktc_uv = 1e6*sqrt(2*1.380649e-23*op1.v(kelvin)/const.sampling)
+let input_noise_uv = sqrt(output_uv^2 + ktc_uv^2)
+print output_uv ktc_uv input_noise_uv
+.endc
+
+.end

@@ -1,0 +1,110 @@
+.. ============================================================================
+.. design_notes.rst   Design failures met, with cause and fix
+.. ============================================================================
+
+==============================
+cestwopathhold design notes
+==============================
+
+Each failure below was met while the first transistor cut was built. The
+note names the block, what was seen, the cause and the fix. Figures come
+from block testbenches outside the repository unless a bench of the
+project is named.
+
+1 OTA, bias and CMFB
+====================
+
+1.1 Gain short at ss_hot
+   The DC gain at the 1.40 V output common mode was 64.2 dB at ss_hot,
+   below the 66 dB target. The PMOS load was in triode (0.24 V across it
+   against a 0.28 V saturation voltage). vbpc was moved to leave about
+   0.35 V on the load, and the input pair and NMOS cascodes were lengthened
+   to 0.5 um and 1.0 um.
+
+1.2 vcmi too low in slow mode
+   With the level-shift diode current following the mode in full, vcmi fell
+   to 0.84 V in slow mode at fs_hot, out of its 0.95 to 1.25 V window. Half
+   of that current is now fixed and half follows the mode, which gives
+   0.97 to 1.09 V in slow mode.
+
+1.3 Hold-loop phase margin 57 degrees
+   The input-side hold switch and the cascode node each add a pole near
+   200 MHz. Shrinking the cascode or the input pair cost 3 to 4 dB of gain,
+   so a 0.35 pF differential capacitor across the outputs was added. It
+   leaves the common-mode loop alone and slows fast-mode settling from
+   9.6 ns to 11.5 ns.
+
+1.4 Slow vcmi recovery
+   The top-plate switches kick vcmi up by about 0.16 V at tt as they turn
+   on, and only the follower's sink pulls it back. The sink was raised from
+   40 uA to 60 uA.
+
+1.5 Fixed bias branches above their current
+   The weak-inversion sinks run with 1.5 V to 2 V across them against a
+   0.6 V to 0.8 V reference diode, so they carry 3.9 uA instead of 2.5 uA.
+   The self-cascode voltages were set at the real current. Slow-mode bias
+   current is 24.5 uA against a 25 uA budget.
+
+2 Bootstrap and sampler
+=======================
+
+2.1 Bootstrap on-resistance
+   A 10/0.45 um main switch gave 298 to 326 Ohm at ss_hot. It was widened to
+   24 um, drawn as four 6 um instances.
+
+2.2 Single-instance switches doubled the path skew
+   The kit draws one length mismatch per instance, so one 14 um bootstrap
+   switch gave 2.3 ps of path skew per sigma and one 40 um top-plate switch
+   2.5 ps. Each is now four instances, which averages the draws.
+
+2.3 Summing-node switches on the late phases
+   With the summing-node hold switches on p2 and p1, the charge of the
+   output transmission gates reached the floating summing node as they
+   opened and was handed to the next path: the held value came out 1.25 %
+   low at full scale, depending on the previous sample. The summing-node
+   switches now run on p2e and p1e, so they open first. This changes a
+   phase of the plan; its review is in the design review.
+
+2.4 Bootstrap lower plate dipped below ground
+   Released together with onb, the lower plate of the boost capacitor
+   dipped 0.57 V below vss at turn-on, and the start device saw vdd plus
+   0.57 V. A slow-falling inverter of on now holds the lower plate until the
+   boost charge reaches the gate, and the start device was made weaker. The
+   dip is now 25 mV.
+
+2.5 Start devices that were tried and removed
+   A start device referred to the input did not turn the switch on at the
+   slow corners with the input at 1.8 V. A start device gated by on lifted
+   the lower plate before the gate rose, so boost charge leaked out through
+   the precharge device. Both were removed.
+
+3 Benches
+=========
+
+3.1 No DC operating point
+   The whole circuit has floating capacitor nodes and a latch in the phase
+   generator, so a transient started from an operating point stopped with
+   'timestep too small'. Every transient bench now ramps vdd from zero in
+   100 ns and starts with uic, which is a power-up.
+
+3.2 Frozen-hold fixture stopped the transient
+   With the source and 1 GH inductor of the frozen-hold fixture across the
+   held capacitors, the transient stopped at the first clock edge with
+   'timestep too small'. Each fixture branch now also holds a 1e20 Ohm
+   resistor, which keeps it out of the transient and is lowered to 1 mOhm
+   before the operating point.
+
+3.3 Operating point of the frozen hold
+   The operating point after the transient converged only by source
+   stepping in the noise bench and not at all in the loop bench, where
+   ngspice's transient fallback returned a state with vdd at zero. The
+   phase generator is a latch, so the benches name the frozen phases with
+   .nodeset. The noise analysis repeats its own operating point without the
+   stepping fallbacks, so the noise bench sets noopiter before it.
+
+3.4 Phase reference of the loop gain
+   The OTA's dominant pole lies near 50 kHz, so a sweep from 100 kHz read a
+   low-frequency phase of -43 degrees and overstated the margin by as much.
+   The sweep now starts at 1 kHz, where the fixture inductors are still
+   open, and the margin is taken against the nearest whole turn of the
+   low-frequency phase.

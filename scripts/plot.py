@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# plot.py   Datasheet plots from bench records
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import post  # noqa: E402
+
+
+def spectrum(record, picture, title="Fast mode, tt, schematic"):
+    record = Path(record)
+    parameters = post.deck_parameters(record.parent)
+    vectors = measure.read_raw(record)
+    time, clock = vectors["time"], vectors["v(clk)"]
+    output = vectors["v(voutp)"] - vectors["v(voutn)"]
+    _, _, held = measure.held_record(time, clock, output, post.parameter(parameters, "lead"))
+    if held.size < measure.RECORD:
+        raise measure.MeasureError(f"{record}: {held.size} held samples, short of {measure.RECORD}")
+    samples = held[:measure.RECORD]
+    figures = measure.spectrum_figures(samples)
+    power = measure.powers(samples)
+    level = 10 * np.log10(np.maximum(power, 1e-30) / power[measure.SIGNAL_BIN])
+    bins = np.arange(power.size)
+
+    figure, axes = plt.subplots(figsize=(6.0, 3.4), dpi=100)
+    axes.vlines(bins, -140, level, color="tab:blue", linewidth=1.2)
+    image = measure.RECORD // 2 - measure.SIGNAL_BIN
+    axes.plot([image], [level[image]], "o", color="tab:red", label=f"image {figures['image_dbc']:.1f} dBc")
+    axes.set_xlim(0, measure.RECORD // 2)
+    axes.set_ylim(-140, 5)
+    axes.set_xlabel("bin (fs/128)")
+    axes.set_ylabel("dBc")
+    axes.set_title(f"{title}: SFDR {figures['sfdr_db']:.1f} dB, SNDR {figures['sndr_db']:.1f} dB", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8, loc="upper right")
+    figure.tight_layout()
+    figure.savefig(picture)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv):
+    if len(argv) < 4 or argv[1] != "spectrum":
+        print("usage: plot.py spectrum RECORD PICTURE [TITLE]", file=sys.stderr)
+        return 2
+    try:
+        spectrum(*argv[2:])
+    except measure.MeasureError as error:
+        print(f"plot.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# post.py   Figures of the transient benches from their records
+# ==============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+STRESSED = {"xbap", "xban", "xbbp", "xbbn", "xsam"}
+STRESS_START = 200e-9
+
+
+def deck_parameters(folder):
+    """Timing values that the deck wrote beside its record, one 'name value' a line."""
+    path = folder / "post.txt"
+    if not path.is_file():
+        raise MeasureError(f"{path}: the deck wrote no timing values")
+    found = {}
+    for line in path.read_text().split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            name, value = words
+            found[name.lower()] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: can't read the line {line!r}") from None
+    return found
+
+
+def parameter(parameters, name):
+    if name not in parameters:
+        raise MeasureError(f"the deck sets no .param {name}")
+    return parameters[name]
+
+
+def netlists():
+    cells = {}
+    for path in sorted((ROOT / "spice").glob("*.spice")):
+        cells |= measure.subcircuits(path.read_text())
+    if "cestwopathhold" not in cells:
+        raise MeasureError("spice/cestwopathhold.spice holds no top cell")
+    return cells
+
+
+def stress_devices():
+    return measure.device_terminals(netlists(), "cestwopathhold", STRESSED)
+
+
+def common_figures(records):
+    """clk_duty_pct of the first record; stress_v over every record and every pair of terminals, and
+    gds_stress_v over gate, drain and source alone."""
+    devices = stress_devices()
+    worst = {"stress_v": (0.0, ""), "gds_stress_v": (0.0, "")}
+    for vectors in records:
+        for name, pairs in (("stress_v", ("gs", "gd", "ds", "gb", "sb", "db")), ("gds_stress_v", ("gs", "gd", "ds"))):
+            value, device = measure.stress(vectors, devices, STRESS_START, pairs)
+            if value > worst[name][0]:
+                worst[name] = (value, device)
+    first = records[0]
+    duty = measure.duty_pct(measure.vector(first, "time"), measure.vector(first, "v(clk)"))
+    where = ", ".join(f"{name} on {device}" for name, (_, device) in worst.items())
+    return {"clk_duty_pct": duty} | {name: value for name, (value, _) in worst.items()}, where
+
+
+def held_and_sampled(vectors, start):
+    """Held differential outputs at each clock crossing after start, with the input sampled one crossing before."""
+    time = measure.vector(vectors, "time")
+    clock = measure.vector(vectors, "v(clk)")
+    output = measure.vector(vectors, "v(voutp)") - measure.vector(vectors, "v(voutn)")
+    source = measure.vector(vectors, "v(sigp)") - measure.vector(vectors, "v(sign)")
+    times, senses, held = measure.held_record(time, clock, output, start)
+    sampled = measure.sample(time, source, times)
+    return times[1:], senses[1:], held[1:], sampled[:-1]
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+def function(folder):
+    parameters = deck_parameters(folder)
+    vectors = measure.read_raw(folder / "function.raw")
+    times, _, held, sampled = held_and_sampled(vectors, parameter(parameters, "lead"))
+    figures = measure.function_figures(held, sampled)
+    common, where = common_figures([vectors])
+    return figures | common, where
+
+
+def spectrum(folder):
+    parameters = deck_parameters(folder)
+    vectors = measure.read_raw(folder / "spectrum.raw")
+    time = measure.vector(vectors, "time")
+    clock = measure.vector(vectors, "v(clk)")
+    output = measure.vector(vectors, "v(voutp)") - measure.vector(vectors, "v(voutn)")
+    _, _, held = measure.held_record(time, clock, output, parameter(parameters, "lead"))
+    if held.size < measure.RECORD:
+        raise MeasureError(f"the record ends after {held.size} held samples, short of {measure.RECORD}")
+    figures = measure.spectrum_figures(held[:measure.RECORD])
+    common, where = common_figures([vectors])
+    return figures | common, where
+
+
+def settling(folder):
+    paths = sorted(folder.glob("settling_*.raw"))
+    if len(paths) != 4:
+        raise MeasureError(f"{len(paths)} settling records, not one for each path and direction")
+    return common_figures([measure.read_raw(path) for path in paths])
+
+
+def startup(folder):
+    vectors = measure.read_raw(folder / "startup.raw")
+    time = measure.vector(vectors, "time")
+    supply = measure.vector(vectors, "v(vdd)")
+    final = supply[-1]
+    ready = time[np.nonzero(supply >= 0.9 * final)[0][0]]
+    times, _, held, sampled = held_and_sampled(vectors, 0.0)
+    figures = {"settle_us": 1e6 * measure.settle_time(times, held, sampled, ready)}
+    common, where = common_figures([vectors])
+    return figures | common, where
+
+
+BENCHES = {"function": function, "spectrum": spectrum, "settling": settling, "startup": startup}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: post.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures, where = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"post.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"worst stress: {where}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

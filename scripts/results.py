@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# results.py   Results and CPU tables from a whole sign-off run
+# ==============================================================================
+
+import csv
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "cestwopathhold.toml"
+
+
+def rows():
+    """Every [[spec]] row of the configuration and the files it includes, in order."""
+    found, todo = [], [CONFIG]
+    while todo:
+        table = tomllib.loads(todo.pop(0).read_text())
+        if "include" in table:
+            todo.append(ROOT / table["include"])
+        found = table.get("spec", []) + found
+    return found
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    return " and ".join(parts) + f" {row.get('unit', '')}".rstrip()
+
+
+def meets(row, value):
+    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+
+
+def worst(row, values):
+    if "max" in row and "min" not in row:
+        return max(values, key=lambda item: item[1])
+    if "min" in row and "max" not in row:
+        return min(values, key=lambda item: item[1])
+    return max(values, key=lambda item: abs(item[1]))
+
+
+def results_table(folder):
+    measured = defaultdict(list)
+    with open(folder / "spec" / "values.csv") as stream:
+        for entry in csv.DictReader(stream):
+            measured[entry["row"]].append((entry["where"], float(entry["value"]), entry["netlist"]))
+    lines = ["| Row | Limit | tt | Worst (where) | Status | Source |", "|---|---|---|---|---|---|"]
+    for row in rows():
+        values = measured.get(row["name"])
+        if not values:
+            lines.append(f"| {row['name']} | {limit_text(row)} | | | pending, not measured | |")
+            continue
+        typical = [value for where, value, _ in values if where == "tt"]
+        where, value, source = worst(row, values)
+        status = "met" if all(meets(row, value) for _, value, _ in values) else "pending"
+        if row.get("stretch"):
+            status = f"stretch, {'met' if status == 'met' else 'not met'}"
+        lines.append(f"| {row['name']} | {limit_text(row)} | {typical[0]:.4g} | {value:.4g} ({where}) | {status} | {source} |"
+                     if typical else f"| {row['name']} | {limit_text(row)} | | {value:.4g} ({where}) | {status} | {source} |")
+    return "\n".join(lines)
+
+
+def cpu_table(folder):
+    """Seconds from each run's start to its last log, summed over the corners and samples of each bench."""
+    seconds, counts, longest = defaultdict(float), defaultdict(int), defaultdict(float)
+    for start in sorted((folder / "spec").glob("*/*/run.log.cmd")):
+        logs = [path for path in start.parent.glob("*.log") if path.is_file()]
+        if not logs:
+            continue
+        spent = max(path.stat().st_mtime for path in logs) - start.stat().st_mtime
+        bench = start.parent.parent.name
+        seconds[bench] += spent
+        counts[bench] += 1
+        longest[bench] = max(longest[bench], spent)
+    lines = ["| Bench | Runs | CPU minutes, all runs | Longest run (s) |", "|---|---|---|---|"]
+    for bench in sorted(seconds):
+        lines.append(f"| {bench} | {counts[bench]} | {seconds[bench] / 60:.1f} | {longest[bench]:.0f} |")
+    lines.append(f"| all | {sum(counts.values())} | {sum(seconds.values()) / 60:.1f} | |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    folder = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "cestwopathhold"
+    if not (folder / "spec" / "values.csv").is_file():
+        print(f"results.py: {folder} holds no spec/values.csv of a run", file=sys.stderr)
+        return 1
+    print(results_table(folder))
+    print()
+    print(cpu_table(folder))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
