@@ -25,7 +25,10 @@ iinjc   0 xdut.vcmfb DC 0 AC 0
 .param tper   = 'fast > 0.5 ? 50n : 400n'
 .param edge   = 0.375n
 .param pulses = 'fast > 0.5 ? 30 : 8'
-.param tstop  = 'pulses*tper + 600n'
+* The clock receiver is AC-coupled, so once clk stops its slicer input drifts toward the trip
+* point and the phases can flip after about 1 us. The frozen hold is therefore kept to 200 ns,
+* which is over 100 time constants of the hold loop.
+.param tstop  = 'pulses*tper + 200n'
 
 * supply, speed and a clock that stops low after its last pulse, so path A holds
 vdd    vdd       0 DC {vdd} PWL(0 0 100n {vdd})

@@ -14,7 +14,10 @@ xdut vdd 0 vinp vinn voutp voutn clk speed ibias vcm cestwopathhold
 .param tper   = 50n
 .param edge   = 0.375n
 .param pulses = 30
-.param tstop  = 'pulses*tper + 500n'
+* The clock receiver is AC-coupled, so once clk stops its slicer input drifts toward the trip
+* point and the phases can flip after about 1 us. The frozen hold is therefore kept to 200 ns,
+* which is over 100 time constants of the hold loop.
+.param tstop  = 'pulses*tper + 200n'
 
 * supply, speed and a clock that stops low after its last pulse, so path A holds
 vdd    vdd       0 DC {vdd} PWL(0 0 100n {vdd})

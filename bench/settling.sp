@@ -17,7 +17,10 @@ xdut vdd 0 vinp vinn voutp voutn clk speed ibias vcm cestwopathhold
 .param first  = 'tper/4 + edge/2'
 .param tstep  = 'first + (pulses - 1)*tper + 3n'
 .param tend   = 'first + pulses*tper'
-.param tstop  = 'tend + 1u'
+* The clock receiver is AC-coupled, so once clk stops its slicer input drifts toward the trip
+* point and the phases can flip after about 1 us. The frozen hold is therefore kept to 200 ns,
+* which is over 100 time constants of the hold loop.
+.param tstop  = 'tend + 200n'
 
 * clock stops after its last pulse, low (path A holds) or, with pol = 1, high (path B holds)
 .param pol = 0

@@ -78,23 +78,57 @@ project is named.
    the lower plate before the gate rose, so boost charge leaked out through
    the precharge device. Both were removed.
 
-3 Benches
+3 Clock generator
+=================
+
+3.1 Slow slicer edges
+   A long-channel slicer (L = 2 um) gave slow edges and 46 ps of skew
+   spread over the corners. The slicer is now short-channel, held at the
+   trip point of a long-channel replica with a matched switching point.
+
+3.2 Early phase rose too early
+   p1e rose 0.34 ns before p1 and cut the non-overlap gap. Its pre-driver
+   is now a NAND gated by the split phase, so both rise together.
+
+3.3 Early lead too long
+   A two-inverter delay chain gave a 0.76 ns lead at ss_hot. The chain was
+   removed, and a stacked pull-up now sets the lead (0.27 to 0.52 ns).
+
+3.4 Split imbalance
+   The pass gate of the balanced split was 30 to 60 ps faster than the
+   inverter. The pass-gate size now flattens the skew over the corners and
+   the steer NMOS width centres it (7 to 10 ps per 0.1 um).
+
+3.5 Receiver input beyond the rails
+   With a 0.12 us bias constant and no divider, slow mode swung the slicer
+   input from -1.0 V to 4.1 V at tt. A capacitive divider to 0.55 of the
+   clk step and a 0.28 us constant keep it between 0.30 V and 2.98 V at
+   ff_cold. Split between vss and vdd, the divider also lets the slicer
+   input follow the replica while vdd ramps.
+
+3.6 Operating point at ff_cold
+   At DC the receiver sits at its own threshold and the block alone has no
+   operating point at ff_cold. No bench of the project needs one: the
+   transients start from a supply ramp, and the frozen-hold benches pin the
+   receiver's capacitors.
+
+4 Benches
 =========
 
-3.1 No DC operating point
+4.1 No DC operating point
    The whole circuit has floating capacitor nodes and a latch in the phase
    generator, so a transient started from an operating point stopped with
    'timestep too small'. Every transient bench now ramps vdd from zero in
    100 ns and starts with uic, which is a power-up.
 
-3.2 Frozen-hold fixture stopped the transient
+4.2 Frozen-hold fixture stopped the transient
    With the source and 1 GH inductor of the frozen-hold fixture across the
    held capacitors, the transient stopped at the first clock edge with
    'timestep too small'. Each fixture branch now also holds a 1e20 Ohm
    resistor, which keeps it out of the transient and is lowered to 1 mOhm
    before the operating point.
 
-3.3 Operating point of the frozen hold
+4.3 Operating point of the frozen hold
    The operating point after the transient converged only by source
    stepping in the noise bench and not at all in the loop bench, where
    ngspice's transient fallback returned a state with vdd at zero. The
@@ -102,9 +136,25 @@ project is named.
    .nodeset. The noise analysis repeats its own operating point without the
    stepping fallbacks, so the noise bench sets noopiter before it.
 
-3.4 Phase reference of the loop gain
+4.4 Phase reference of the loop gain
    The OTA's dominant pole lies near 50 kHz, so a sweep from 100 kHz read a
    low-frequency phase of -43 degrees and overstated the margin by as much.
    The sweep now starts at 1 kHz, where the fixture inductors are still
    open, and the margin is taken against the nearest whole turn of the
    low-frequency phase.
+
+4.5 Stopped clock and the AC-coupled receiver
+   The settling bench stopped the clock for 1 us, and the loop and noise
+   benches froze it for 0.5 us before their operating point. With clk
+   stopped the slicer input drifts toward its trip point, so the phases can
+   flip after about 1.1 us, earlier with slicer offset. Every frozen hold
+   now lasts 200 ns, over 100 time constants of the hold loop.
+
+4.6 Voltages across the bootstrap
+   The stress row counts every pair of terminals. The boosted gate node sits
+   at the input plus about 0.88 vdd against the grounded substrate, so the
+   gate-to-bulk voltage of the main switch and the drain-to-bulk voltage of
+   the upper discharge device reach 3.9 to 4.7 V over the corners. Over
+   gate, drain and source alone the worst is 3.76 V at ff_cold, on the gate
+   and drain of the PMOS that passes the boost charge, when its gate is at
+   vdd and the switch gate undershoots ground. The row is pending.

@@ -57,7 +57,7 @@ The six findings are listed in the following table.
        to 3.6 V, and the gate, drain and source alone are printed as
        gds_stress_v.
      - stress row at every corner. It is pending: the boosted node against
-       the substrate gives 3.9 to 4.6 V (section 3, finding R1).
+       the substrate gives 3.9 to 4.7 V (findings R3 and D2).
    * - 4
      - A fixed-threshold receiver moves the two sampling edges 27 to 45 ps
        apart at fs_hot, and a PULSE clock with PW = T/2 has 375 ps of skew.
@@ -114,14 +114,94 @@ One case was raised by a second reading of the plan, with no simulation.
 3 Review of the changed plan
 ============================
 
-Work on the first cut changed a phase and the bench mechanics, so the
-changed plan was reviewed again by one reviewer who read only the
-specification and the changed plan.
+Work on the first cut moved the summing-node hold switches to the early
+phases, added a compensation capacitor to the OTA, fixed the clock receiver
+and split, raised two budget lines and changed the bench mechanics and the
+definitions of settle_us and stress_v. The changed plan was reviewed by one
+reviewer who read only the specification and the changed plan, worked the
+cases by hand and ran three small decks of its own (the receiver at fs_hot
+and the fixture at tt). It found the phase change, the fixture, the loop
+method, the noise method, the power arithmetic and the settle_us
+definition sound. It did not check the OTA, the headroom at ss_cold, the
+phase generator over corners or the kit's voltage ratings.
 
-R1 The stress rule and the bootstrap
-   The plan puts the boosted node at the input plus 0.88 vdd (about 4.6 V
-   at ff_cold) and asks that no device see more than 3.6 V between any two
-   terminals. Both cannot hold on a grounded substrate, because the upper
-   discharge device's drain and the switch's gate face the substrate at
-   the boosted voltage. The row is left as written and pending, with its
-   figure.
+Its findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - The receiver is AC-coupled, so with clk stopped its slicer input
+       drifts toward the trip point (0.32 us) and the phases flip about
+       1.1 us after the stop, earlier with slicer offset. The settling
+       bench held for 1 us and read its settled value there, and an
+       operating point with an unpinned coupling capacitor reads clk low in
+       either frozen phase.
+     - serious
+     - Every capacitor of the clock generator is pinned by the frozen-hold
+       fixture, the loop and noise benches freeze clk low, and every frozen
+       hold now lasts 200 ns, which is over 100 loop time constants.
+     - settling, loop and noise at every corner; op_error_mv.
+   * - R2
+     - The settling budget used 1.4 pF per side, but the compensation
+       capacitor counts twice per side for a differential step, so the load
+       is about 2.1 pF and the budget's sum reaches 24.2 ns against 23 ns.
+     - moderate
+     - No change: the budget arithmetic is superseded by the settling
+       bench, which measures the whole circuit at every corner.
+     - settling_fast at every corner.
+   * - R3
+     - With the bulk counted, stress_v reads about 4.6 V at ff_cold by
+       construction, because the boosted gate and the upper discharge
+       drain face the grounded substrate, while the oxide itself sees
+       3.17 V. The kit's model cards also carry SOA limits of 3.0 V, which
+       conflict with a 3.6 V supply.
+     - moderate
+     - The row is left as written and stays pending with its figure.
+       gds_stress_v is printed beside it. A junction figure against a
+       cited kit rating, or an isolated well under the boosted devices,
+       is still to be done.
+     - stress row (pending), gds_stress_v printed by every transient bench.
+   * - R4
+     - A bin-magnitude ratio reads an fs/2 spur 3 dB too high, because the
+       Nyquist bin holds all of a tone that the other bins split in two.
+     - minor
+     - The measurement code already compares mean-square powers. The
+       reviewer's record (a unit sine at bin 15 plus 0.001 (-1)^n, 56.99 dB)
+       was added to its tests.
+     - tests of the measurement code.
+   * - R5
+     - The CPU estimate holds only if spectrum_slow runs once per corner.
+     - minor
+     - spectrum_slow carries no mismatch row, so it runs once per corner.
+     - CPU table of the README.
+   * - R6
+     - Power-up with speed low is never simulated, although the slow mode
+       moves every bias and the CMFB target.
+     - minor
+     - Not built yet; the case stands on signoff/pending.
+     - none yet.
+
+4 Findings met during design
+============================
+
+Two faults of the plan were found by simulation of the first cut.
+
+D1 Path offset mismatch at fs/2
+   The charge of the top-plate switches differs between the paths in a
+   mismatch sample, so the paths hold different offsets and a tone appears
+   at fs/2. In the four mismatch samples of spectrum_fast at tt it reached
+   -57.9 dBc (1.28 mV between the path offsets). No locked row judges SFDR
+   in mismatch samples, and the image rows were met, so this is recorded as
+   a risk for the ADC's background calibration, which can remove a path
+   offset as easily as a path gain.
+
+D2 Stress against the substrate
+   See R3. The boosted node against the substrate gives 3.9 to 4.7 V over
+   the corners in the function and settling benches.

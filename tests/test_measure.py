@@ -91,6 +91,12 @@ def test_half_rate_tone_counts_by_its_power():
     assert figures["sfdr_db"] == pytest.approx(62.0 - 10 * np.log10(2), abs=0.01)
 
 
+def test_unit_sine_against_half_rate_sequence():
+    n = np.arange(N)
+    samples = np.sin(2 * np.pi * BIN * n / N) + 0.001 * (-1.0) ** n
+    assert measure.spectrum_figures(samples)["sfdr_db"] == pytest.approx(10 * np.log10(0.5 / 1e-6), abs=0.01)
+
+
 def test_dc_and_image_left_out_of_sfdr():
     n = np.arange(N)
     image = AMPLITUDE * 10 ** (-40 / 20) * np.sin(2 * np.pi * IMAGE * n / N)
