@@ -78,4 +78,14 @@ xvcmifol  vdd     stack   vcmi    vss  sg13_hv_nmos w=60u   l=1u   ng=6
 xvcmisink vcmi    vbn     vss     vss  sg13_hv_nmos w=42u   l=1u   ng=6
 xcvcmi    vcmi    vss             cap_cmim w=36.5u l=36.5u      $ 2.0 pF
 
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+
+cw_vcmi          vcmi          vss  30f
+cw_vbn           vbn           vss  20f
+cw_vbnc          vbnc          vss  20f
+cw_vbpc          vbpc          vss  20f
+cw_vbp           vbp           vss  20f
+
 .ends bias

@@ -33,4 +33,12 @@ xengage    control  on       lower    vss     sg13_hv_nmos  w=0.5u  l=2u
 xshield    gate     vdd      middle   vss     sg13_hv_nmos  w=6u    l=0.45u
 xdischarge middle   onb      vss      vss     sg13_hv_nmos  w=6u    l=0.45u
 
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+
+cw_gate          gate          vss  5f
+cw_boost         boost         vss  5f
+cw_lower         lower         vss  5f
+
 .ends bootstrap
