@@ -158,3 +158,11 @@ project is named.
    gate, drain and source alone the worst is 3.76 V at ff_cold, on the gate
    and drain of the PMOS that passes the boost charge, when its gate is at
    vdd and the switch gate undershoots ground. The row is pending.
+
+4.7 Operating point of the frozen hold at ss_cold
+   In the first whole run the loop bench's operating point did not converge
+   at ss_cold in either mode: gmin stepping, source stepping and the
+   transient fallback all failed, and the bench stopped on op_error_mv.
+   Setting rshunt to 1e12 Ohm before the operating point let dynamic gmin
+   stepping reach the frozen state (op_error_mv 0.04 mV). The shunt is set
+   after the transient, so the transient is untouched.

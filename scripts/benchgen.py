@@ -97,7 +97,9 @@ def hold_control():
         lines.append(f"alter rfix{k} = 1m")
     lines.append(f"let heldtran = vector({len(nodes)})")
     lines += [f"let heldtran[{k}] = v({node})[last]" for k, node in enumerate(nodes)]
-    lines += ["set tranplot = $curplot", "op", f"let heldop = vector({len(nodes)})"]
+    lines += ["set tranplot = $curplot",
+              "* A 1e12 Ohm shunt on every node lets gmin stepping reach the frozen state at ss_cold.",
+              "option rshunt=1e12", "op", f"let heldop = vector({len(nodes)})"]
     lines += [f"let heldop[{k}] = v({node})" for k, node in enumerate(nodes)]
     lines += ["let op_error_mv = 1000*vecmax(abs(heldop - {$tranplot}.heldtran))", "print op_error_mv",
               "if op_error_mv > 5",

@@ -38,7 +38,7 @@ def deck_parameters(folder):
 
 def parameter(parameters, name):
     if name not in parameters:
-        raise MeasureError(f"the deck sets no .param {name}")
+        raise MeasureError(f"the deck wrote no value for {name}")
     return parameters[name]
 
 

@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import csv
+import re
 import sys
 import tomllib
 from collections import defaultdict
@@ -22,6 +23,10 @@ def rows():
             todo.append(ROOT / table["include"])
         found = table.get("spec", []) + found
     return found
+
+
+def corners():
+    return tomllib.loads((ROOT / "signoff" / "cestwopathhold.limits.toml").read_text())["corner"]
 
 
 def limit_text(row):
@@ -45,6 +50,24 @@ def worst(row, values):
     return max(values, key=lambda item: abs(item[1]))
 
 
+def logged(folder, figure):
+    """(where, value) of a figure from the logs of every run of its bench, for a row that sign-off left
+    without values because one of its runs failed."""
+    bench, name = figure.split(".", 1)
+    found = []
+    for point in sorted((folder / "spec" / bench).glob("*")):
+        for log in ("run.log", "post.log"):
+            path = point / log
+            text = path.read_text(errors="replace") if path.is_file() else ""
+            if re.search(r"(?m)^(Error|ERROR)\b", text):
+                break
+            if text:
+                values = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", text)
+                if values:
+                    found.append((point.name.replace("_sample_", " sample ").replace("_temp_", " temp="), float(values[-1]), "schematic"))
+    return found
+
+
 def results_table(folder):
     measured = defaultdict(list)
     with open(folder / "spec" / "values.csv") as stream:
@@ -53,12 +76,19 @@ def results_table(folder):
     lines = ["| Row | Limit | tt | Worst (where) | Status | Source |", "|---|---|---|---|---|---|"]
     for row in rows():
         values = measured.get(row["name"])
+        partial = False
+        if not values:
+            values, partial = logged(folder, row["figure"]), True
         if not values:
             lines.append(f"| {row['name']} | {limit_text(row)} | | | pending, not measured | |")
             continue
-        typical = [value for where, value, _ in values if where == "tt"]
+        typical = [value for where, value, _ in values if where.split()[0] == "tt"]
+        if typical:
+            typical = [worst(row, [(None, value, None) for value in typical])[1]]
         where, value, source = worst(row, values)
         status = "met" if all(meets(row, value) for _, value, _ in values) else "pending"
+        if partial:
+            status = f"pending, {len(values)} of {len(corners())} corners ran"
         if row.get("stretch"):
             status = f"stretch, {'met' if status == 'met' else 'not met'}"
         lines.append(f"| {row['name']} | {limit_text(row)} | {typical[0]:.4g} | {value:.4g} ({where}) | {status} | {source} |"
@@ -85,12 +115,26 @@ def cpu_table(folder):
     return "\n".join(lines)
 
 
+def transfer_table(folder):
+    """Gain error and offset before trim, from the function bench at each corner."""
+    lines = ["| Corner | Gain error (%) | Offset (mV) | Held error (%) |", "|---|---|---|---|"]
+    for corner in corners():
+        values = {}
+        for name in ("gain_error_pct", "offset_mv", "held_error_pct"):
+            found = [value for where, value, _ in logged(folder, f"function.{name}") if where == corner["name"]]
+            values[name] = f"{found[0]:.4g}" if found else "not run"
+        lines.append(f"| {corner['name']} | {values['gain_error_pct']} | {values['offset_mv']} | {values['held_error_pct']} |")
+    return "\n".join(lines)
+
+
 def main(argv):
     folder = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "cestwopathhold"
     if not (folder / "spec" / "values.csv").is_file():
         print(f"results.py: {folder} holds no spec/values.csv of a run", file=sys.stderr)
         return 1
     print(results_table(folder))
+    print()
+    print(transfer_table(folder))
     print()
     print(cpu_table(folder))
     return 0
