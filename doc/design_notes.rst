@@ -159,10 +159,13 @@ project is named.
    and drain of the PMOS that passes the boost charge, when its gate is at
    vdd and the switch gate undershoots ground. The row is pending.
 
-4.7 Operating point of the frozen hold at ss_cold
+4.7 Operating point of the frozen hold over the corners
    In the first whole run the loop bench's operating point did not converge
-   at ss_cold in either mode: gmin stepping, source stepping and the
-   transient fallback all failed, and the bench stopped on op_error_mv.
-   Setting rshunt to 1e12 Ohm before the operating point let dynamic gmin
-   stepping reach the frozen state (op_error_mv 0.04 mV). The shunt is set
-   after the transient, so the transient is untouched.
+   at ss_cold in either mode, and the bench stopped on op_error_mv. A
+   1e12 Ohm rshunt fixed ss_cold but, in the next whole run, let the noise
+   bench's operating point at tt land 3.3 V away from the settled hold. The
+   cause is the latch of the phase generator, which nodesets only guide.
+   The fixture now also pins the six phase nets to their settled levels
+   through the same source and inductor branch, and the operating point
+   converges by dynamic gmin stepping at tt and ss_cold (op_error_mv 0.21
+   and 0.04 mV). The rshunt was taken out again.

@@ -50,6 +50,7 @@ def loop_top():
 
 
 HELD = {"xsam", "xbap", "xban", "xbbp", "xbbn", "xcmfb", "xclk"}
+PHASES = ["p1", "p1b", "p1e", "p2", "p2b", "p2e"]
 
 
 def held_capacitors():
@@ -58,6 +59,12 @@ def held_capacitors():
     for name, plates in measure.capacitors(post.netlists(), "cestwopathhold", HELD):
         found.setdefault(tuple(plates), name)
     return [(name, plates) for plates, name in found.items()]
+
+
+def pinned():
+    """Every branch of the fixture: the held capacitors, then the phases against ground, because the
+    phase generator is a latch and its operating point is otherwise free to pick the other state."""
+    return held_capacitors() + [(f"phase {phase}", (f"xdut.{phase}", "0")) for phase in PHASES]
 
 
 def held_nodes():
@@ -79,7 +86,7 @@ def hold_elements():
     stopped at the first clock edge with 'timestep too small'.
     """
     lines = [banner("hold.inc", "Frozen-hold fixture across the held capacitors")]
-    for k, (name, (plus, minus)) in enumerate(held_capacitors(), 1):
+    for k, (name, (plus, minus)) in enumerate(pinned(), 1):
         lines.append(f"rfix{k:<3} {plus:<24} open{k:<3} 1e20   $ {name}")
         lines.append(f"vfix{k:<3} open{k:<27} fix{k:<4} 0")
         lines.append(f"lfix{k:<3} fix{k:<28} {minus:<24} 1G")
@@ -90,16 +97,14 @@ def hold_control():
     """Control lines: pin each held capacitor at its settled voltage, solve the operating point, compare."""
     nodes = held_nodes()
     lines = [banner("hold_control.inc", "Operating point of the frozen hold"), "let last = length(time) - 1"]
-    for k, (_, (plus, minus)) in enumerate(held_capacitors(), 1):
+    for k, (_, (plus, minus)) in enumerate(pinned(), 1):
         minus_value = "0" if minus == "0" else f"v({minus})[last]"
         lines.append(f"let settled = v({plus})[last] - {minus_value}")
         lines.append(f"alter vfix{k} dc = $&settled")
         lines.append(f"alter rfix{k} = 1m")
     lines.append(f"let heldtran = vector({len(nodes)})")
     lines += [f"let heldtran[{k}] = v({node})[last]" for k, node in enumerate(nodes)]
-    lines += ["set tranplot = $curplot",
-              "* A 1e12 Ohm shunt on every node lets gmin stepping reach the frozen state at ss_cold.",
-              "option rshunt=1e12", "op", f"let heldop = vector({len(nodes)})"]
+    lines += ["set tranplot = $curplot", "op", f"let heldop = vector({len(nodes)})"]
     lines += [f"let heldop[{k}] = v({node})" for k, node in enumerate(nodes)]
     lines += ["let op_error_mv = 1000*vecmax(abs(heldop - {$tranplot}.heldtran))", "print op_error_mv",
               "if op_error_mv > 5",
