@@ -13,7 +13,7 @@ The plan was reviewed before design work by reviewers who saw only the
 specification and the plan. Each finding below gives the failing case, its
 severity, the fix taken into the design and the bench or run that covers
 it. The whole sign-off run that covers them is named in the README
-(section 3), and every figure quoted here comes from the schematic.
+(section 2), and every figure quoted here comes from the schematic.
 
 The six findings are listed in the following table.
 
@@ -43,8 +43,9 @@ The six findings are listed in the following table.
        at a state the circuit never reaches.
      - serious
      - The loop and noise benches run the clocked transient into the hold,
-       pin every held capacitor at its settled voltage through a source and
-       a 1 GH inductor, and stop with an error when the operating point
+       pin every held capacitor, and the six phase nets of the latching
+       phase generator, at their settled voltages through a source and a
+       1 GH inductor, and stop with an error when the operating point
        misses the settled transient by more than 5 mV.
      - op_error_mv printed by the loop and noise benches at every corner.
    * - 3
@@ -197,10 +198,13 @@ D1 Path offset mismatch at fs/2
    The charge of the top-plate switches differs between the paths in a
    mismatch sample, so the paths hold different offsets and a tone appears
    at fs/2. In the four mismatch samples of spectrum_fast at tt it reached
-   -57.9 dBc (1.28 mV between the path offsets). No locked row judges SFDR
-   in mismatch samples, and the image rows were met, so this is recorded as
-   a risk for the ADC's background calibration, which can remove a path
-   offset as easily as a path gain.
+   -57.9 dBc (1.28 mV between the path offsets) in a design run, and over
+   the twenty mismatch samples of the whole run the SFDR fell to 56.8 dB.
+   No locked row judges SFDR in mismatch samples, and the image rows were
+   met, so this is recorded as a risk for the ADC's background calibration,
+   which can remove a path offset as easily as a path gain. A top-plate
+   switch between the two plates of a path, whose charge is common mode to
+   first order, would attack the cause.
 
 D2 Stress against the substrate
    See R3. The boosted node against the substrate gives 3.9 to 4.7 V over
