@@ -41,9 +41,6 @@ vsign  sign      0 1.4
 
 .tran 0.1n {tstop} uic
 
-* The phase generator is a latch, so the frozen state is named to guide the operating point.
-.nodeset v(xdut.p1)=0 v(xdut.p1e)=0 v(xdut.p1b)={vdd} v(xdut.p2)={vdd} v(xdut.p2e)={vdd} v(xdut.p2b)=0
-
 .control
 foreach mode 1 0
   alterparam fast = $mode

@@ -130,27 +130,32 @@ project is named.
 
 4.3 Operating point of the frozen hold
    The operating point after the transient converged only by source
-   stepping in the noise bench and not at all in the loop bench, where
-   ngspice's transient fallback returned a state with vdd at zero. The
-   phase generator is a latch, so the benches name the frozen phases with
-   .nodeset. The noise analysis repeats its own operating point without the
-   stepping fallbacks, so the noise bench sets noopiter before it.
+   stepping in the noise bench and not at all in the loop bench. The phase
+   generator is a latch, so the benches first named the frozen phases with
+   .nodeset, later replaced by pins (4.8). The noise analysis repeats its
+   own operating point without the stepping fallbacks, so the noise bench
+   sets noopiter before it.
 
-4.4 Phase reference of the loop gain
+4.4 Supply ramp in the operating point
+   The operating point after the transient took the supply ramp's value at
+   time zero, so vdd was 0 V in it. The supply and speed sources of the
+   loop and noise benches now carry a DC value beside their ramp.
+
+4.5 Phase reference of the loop gain
    The OTA's dominant pole lies near 50 kHz, so a sweep from 100 kHz read a
    low-frequency phase of -43 degrees and overstated the margin by as much.
    The sweep now starts at 1 kHz, where the fixture inductors are still
    open, and the margin is taken against the nearest whole turn of the
    low-frequency phase.
 
-4.5 Stopped clock and the AC-coupled receiver
+4.6 Stopped clock and the AC-coupled receiver
    The settling bench stopped the clock for 1 us, and the loop and noise
    benches froze it for 0.5 us before their operating point. With clk
    stopped the slicer input drifts toward its trip point, so the phases can
    flip after about 1.1 us, earlier with slicer offset. Every frozen hold
    now lasts 200 ns, over 100 time constants of the hold loop.
 
-4.6 Voltages across the bootstrap
+4.7 Voltages across the bootstrap
    The stress row counts every pair of terminals. The boosted gate node sits
    at the input plus about 0.88 vdd against the grounded substrate, so the
    gate-to-bulk voltage of the main switch and the drain-to-bulk voltage of
@@ -159,7 +164,7 @@ project is named.
    and drain of the PMOS that passes the boost charge, when its gate is at
    vdd and the switch gate undershoots ground. The row is pending.
 
-4.7 Operating point of the frozen hold over the corners
+4.8 Operating point of the frozen hold over the corners
    In the first whole run the loop bench's operating point did not converge
    at ss_cold in either mode, and the bench stopped on op_error_mv. A
    1e12 Ohm rshunt fixed ss_cold but, in the next whole run, let the noise
@@ -168,4 +173,5 @@ project is named.
    The fixture now also pins the six phase nets to their settled levels
    through the same source and inductor branch, and the operating point
    converges by dynamic gmin stepping at tt and ss_cold (op_error_mv 0.21
-   and 0.04 mV). The rshunt was taken out again.
+   and 0.04 mV). The rshunt was taken out again, and so were the .nodeset
+   lines on the phases, which the pins make redundant.

@@ -79,13 +79,14 @@ def held_nodes():
 
 
 def hold_elements():
-    """A source and a 1 GH inductor across each held capacitor: a short at DC, open at the loop frequencies.
+    """A source and a 1 GH inductor across each held capacitor and from each phase net to ground: a short at
+    DC, open at the loop frequencies.
 
     Each branch also holds a resistor of 1e20 Ohm, which keeps the branch out of the transient and is
     lowered to 1 mOhm before the operating point. With the inductor alone across a capacitor, ngspice
     stopped at the first clock edge with 'timestep too small'.
     """
-    lines = [banner("hold.inc", "Frozen-hold fixture across the held capacitors")]
+    lines = [banner("hold.inc", "Frozen-hold fixture on held capacitors and phases")]
     for k, (name, (plus, minus)) in enumerate(pinned(), 1):
         lines.append(f"rfix{k:<3} {plus:<24} open{k:<3} 1e20   $ {name}")
         lines.append(f"vfix{k:<3} open{k:<27} fix{k:<4} 0")
@@ -94,7 +95,7 @@ def hold_elements():
 
 
 def hold_control():
-    """Control lines: pin each held capacitor at its settled voltage, solve the operating point, compare."""
+    """Control lines: pin each fixture branch at its settled voltage, solve the operating point, compare."""
     nodes = held_nodes()
     lines = [banner("hold_control.inc", "Operating point of the frozen hold"), "let last = length(time) - 1"]
     for k, (_, (plus, minus)) in enumerate(pinned(), 1):

@@ -18,15 +18,7 @@ import post  # noqa: E402
 
 
 def spectrum(record, picture, title="Fast mode, tt, schematic"):
-    record = Path(record)
-    parameters = post.deck_parameters(record.parent)
-    vectors = measure.read_raw(record)
-    time, clock = vectors["time"], vectors["v(clk)"]
-    output = vectors["v(voutp)"] - vectors["v(voutn)"]
-    _, _, held = measure.held_record(time, clock, output, post.parameter(parameters, "lead"))
-    if held.size < measure.RECORD:
-        raise measure.MeasureError(f"{record}: {held.size} held samples, short of {measure.RECORD}")
-    samples = held[:measure.RECORD]
+    samples, _ = post.spectrum_record(record)
     figures = measure.spectrum_figures(samples)
     power = measure.powers(samples)
     level = 10 * np.log10(np.maximum(power, 1e-30) / power[measure.SIGNAL_BIN])

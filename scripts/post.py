@@ -95,18 +95,24 @@ def function(folder):
     return figures | common, where
 
 
-def spectrum(folder):
-    parameters = deck_parameters(folder)
-    vectors = measure.read_raw(folder / "spectrum.raw")
+def spectrum_record(record):
+    """The first 128 held samples after the lead-in of a spectrum record, and its vectors."""
+    record = Path(record)
+    parameters = deck_parameters(record.parent)
+    vectors = measure.read_raw(record)
     time = measure.vector(vectors, "time")
     clock = measure.vector(vectors, "v(clk)")
     output = measure.vector(vectors, "v(voutp)") - measure.vector(vectors, "v(voutn)")
     _, _, held = measure.held_record(time, clock, output, parameter(parameters, "lead"))
     if held.size < measure.RECORD:
         raise MeasureError(f"the record ends after {held.size} held samples, short of {measure.RECORD}")
-    figures = measure.spectrum_figures(held[:measure.RECORD])
+    return held[:measure.RECORD], vectors
+
+
+def spectrum(folder):
+    samples, vectors = spectrum_record(folder / "spectrum.raw")
     common, where = common_figures([vectors])
-    return figures | common, where
+    return measure.spectrum_figures(samples) | common, where
 
 
 def settling(folder):
