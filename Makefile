@@ -3,10 +3,14 @@
 # ==============================================================================
 
 PYTHON  ?= python3
+KLAYOUT ?= klayout
 CONFIG  := signoff/cestwopathhold.toml
 SIM     := build/signoff/cestwopathhold.sim.spectrum_fast/spec/spectrum_fast/tt
+DRAWN   := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
 
-.PHONY: all spectrum test pytest signoff generated setup clean
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: all spectrum test pytest signoff generated layout setup clean
 
 all: spectrum
 
@@ -25,6 +29,16 @@ generated: setup
 	$(PYTHON) scripts/benchgen.py
 
 # ------------------------------------------------------------------------------
+# Drawn cells
+# ------------------------------------------------------------------------------
+
+layout: $(DRAWN)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	$(KLAYOUT) -zz -r $< -rd output=$@
+
+# ------------------------------------------------------------------------------
 # Main job: fast-mode spectrum at the typical corner
 # ------------------------------------------------------------------------------
 
@@ -41,7 +55,7 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
