@@ -33,16 +33,4 @@ xloadn    uppern vcmfb vdd    vdd  sg13_hv_pmos w=84u  l=0.6u  ng=12
 xcompp    outp   outn                  cap_cmim w=10.75u l=10.75u
 xcompn    outn   outp                  cap_cmim w=10.75u l=10.75u
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-cw_outp          outp          vss  30f
-cw_outn          outn          vss  30f
-cw_tail          tail          vss  10f
-cw_lowerp        lowerp        vss  5f
-cw_lowern        lowern        vss  5f
-cw_upperp        upperp        vss  5f
-cw_uppern        uppern        vss  5f
-
 .ends ota
