@@ -11,6 +11,11 @@
 *
 * Each top-plate switch is four instances because the length mismatch is one
 * draw per instance. As one 40 um device it gave 2.5 ps of skew per sigma.
+*
+* Each summing-node switch is four 2 um instances. As one 12 um device its
+* charge, which partly reaches the other path through the summing node, set
+* most of the offset difference between the paths: 0.86 mV rms at ff_cold,
+* where 1 mV puts the fs/2 tone at -60 dBc. Split and narrowed, 0.25 mV.
 
 *-------------------------------------------------------------------------------
 * path A, plus side
@@ -29,7 +34,10 @@ xtopap3   topap  p1e    vcmi   vss  sg13_hv_nmos  w=10u  l=0.45u
 xtopap4   topap  p1e    vcmi   vss  sg13_hv_nmos  w=10u  l=0.45u
 
 * hold switches
-xsumap    topap  p2e    sump   vss  sg13_hv_nmos  w=12u  l=0.45u  ng=2
+xsumap1   topap  p2e    sump   vss  sg13_hv_nmos  w=2u  l=0.45u
+xsumap2   topap  p2e    sump   vss  sg13_hv_nmos  w=2u  l=0.45u
+xsumap3   topap  p2e    sump   vss  sg13_hv_nmos  w=2u  l=0.45u
+xsumap4   topap  p2e    sump   vss  sg13_hv_nmos  w=2u  l=0.45u
 xoutnap   sap    p2     voutp  vss  sg13_hv_nmos  w=40u  l=0.45u  ng=4
 xoutpap   sap    p2b    voutp  vdd  sg13_hv_pmos  w=70u  l=0.4u   ng=7
 
@@ -50,7 +58,10 @@ xtopan3   topan  p1e    vcmi   vss  sg13_hv_nmos  w=10u  l=0.45u
 xtopan4   topan  p1e    vcmi   vss  sg13_hv_nmos  w=10u  l=0.45u
 
 * hold switches
-xsuman    topan  p2e    sumn   vss  sg13_hv_nmos  w=12u  l=0.45u  ng=2
+xsuman1   topan  p2e    sumn   vss  sg13_hv_nmos  w=2u  l=0.45u
+xsuman2   topan  p2e    sumn   vss  sg13_hv_nmos  w=2u  l=0.45u
+xsuman3   topan  p2e    sumn   vss  sg13_hv_nmos  w=2u  l=0.45u
+xsuman4   topan  p2e    sumn   vss  sg13_hv_nmos  w=2u  l=0.45u
 xoutnan   san    p2     voutn  vss  sg13_hv_nmos  w=40u  l=0.45u  ng=4
 xoutpan   san    p2b    voutn  vdd  sg13_hv_pmos  w=70u  l=0.4u   ng=7
 
@@ -71,7 +82,10 @@ xtopbp3   topbp  p2e    vcmi   vss  sg13_hv_nmos  w=10u  l=0.45u
 xtopbp4   topbp  p2e    vcmi   vss  sg13_hv_nmos  w=10u  l=0.45u
 
 * hold switches
-xsumbp    topbp  p1e    sump   vss  sg13_hv_nmos  w=12u  l=0.45u  ng=2
+xsumbp1   topbp  p1e    sump   vss  sg13_hv_nmos  w=2u  l=0.45u
+xsumbp2   topbp  p1e    sump   vss  sg13_hv_nmos  w=2u  l=0.45u
+xsumbp3   topbp  p1e    sump   vss  sg13_hv_nmos  w=2u  l=0.45u
+xsumbp4   topbp  p1e    sump   vss  sg13_hv_nmos  w=2u  l=0.45u
 xoutnbp   sbp    p1     voutp  vss  sg13_hv_nmos  w=40u  l=0.45u  ng=4
 xoutpbp   sbp    p1b    voutp  vdd  sg13_hv_pmos  w=70u  l=0.4u   ng=7
 
@@ -92,7 +106,10 @@ xtopbn3   topbn  p2e    vcmi   vss  sg13_hv_nmos  w=10u  l=0.45u
 xtopbn4   topbn  p2e    vcmi   vss  sg13_hv_nmos  w=10u  l=0.45u
 
 * hold switches
-xsumbn    topbn  p1e    sumn   vss  sg13_hv_nmos  w=12u  l=0.45u  ng=2
+xsumbn1   topbn  p1e    sumn   vss  sg13_hv_nmos  w=2u  l=0.45u
+xsumbn2   topbn  p1e    sumn   vss  sg13_hv_nmos  w=2u  l=0.45u
+xsumbn3   topbn  p1e    sumn   vss  sg13_hv_nmos  w=2u  l=0.45u
+xsumbn4   topbn  p1e    sumn   vss  sg13_hv_nmos  w=2u  l=0.45u
 xoutnbn   sbn    p1     voutn  vss  sg13_hv_nmos  w=40u  l=0.45u  ng=4
 xoutpbn   sbn    p1b    voutn  vdd  sg13_hv_pmos  w=70u  l=0.4u   ng=7
 
