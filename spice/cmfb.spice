@@ -64,18 +64,4 @@ xsbpp     second_gatep p2b  vbp      vdd  sg13_hv_pmos w=2u l=0.4u
 xsbnn     second_gaten p2   vbp      vss  sg13_hv_nmos w=1u l=0.45u
 xsbnp     second_gaten p2b  vbp      vdd  sg13_hv_pmos w=2u l=0.4u
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-cw_vcmfb         vcmfb         vss  20f
-cw_first_outp    first_outp    vss  3f
-cw_first_outn    first_outn    vss  3f
-cw_first_gatep   first_gatep   vss  3f
-cw_first_gaten   first_gaten   vss  3f
-cw_second_outp   second_outp   vss  3f
-cw_second_outn   second_outn   vss  3f
-cw_second_gatep  second_gatep  vss  3f
-cw_second_gaten  second_gaten  vss  3f
-
 .ends cmfb
