@@ -14,12 +14,12 @@ xdut vdd 0 vinp vinn voutp voutn clk speed ibias vcm cestwopathhold
 .param tper  = 50n
 .param edge  = 0.375n
 .param first = 'tper/4 + edge/2'
-.param lead  = 'first + 19.5*tper - 1n'
+.param lead  = 'first + 9.5*tper - 1n'
 .param hold  = '2*tper'
-.param tstop = 'first + 36*tper'
+.param tstop = 'first + 27*tper'
 
 * each level starts 6 ns after a clock crossing, well clear of both sampling edges
-.param t1 = 'first + 21*tper + 6n'
+.param t1 = 'first + 11*tper + 6n'
 .param ramp = 1n
 
 * supply ramped from zero, so that no operating point is needed; speed and clock
@@ -27,16 +27,16 @@ vdd    vdd       0 PWL(0 0 100n {vdd})
 vspeed speed     vdd 0
 vclk   clksource 0 PULSE(0 {vdd} {tper/4} {edge} {edge} {tper/2 - edge} {tper})
 
-* eight differential levels from -0.7 to 0.7 V, half on each side of vcm
+* nine differential levels from -0.8 to 0.8 V, full scale, half on each side of vcm
 vcmin  common 0 1.4
-vhalfp sigp common PWL(0 -0.35 {t1} -0.35 {t1+ramp} -0.25 {t1+hold} -0.25 {t1+hold+ramp} -0.15
-+ {t1+2*hold} -0.15 {t1+2*hold+ramp} -0.05 {t1+3*hold} -0.05 {t1+3*hold+ramp} 0.05
-+ {t1+4*hold} 0.05 {t1+4*hold+ramp} 0.15 {t1+5*hold} 0.15 {t1+5*hold+ramp} 0.25
-+ {t1+6*hold} 0.25 {t1+6*hold+ramp} 0.35)
-vhalfn common sign PWL(0 -0.35 {t1} -0.35 {t1+ramp} -0.25 {t1+hold} -0.25 {t1+hold+ramp} -0.15
-+ {t1+2*hold} -0.15 {t1+2*hold+ramp} -0.05 {t1+3*hold} -0.05 {t1+3*hold+ramp} 0.05
-+ {t1+4*hold} 0.05 {t1+4*hold+ramp} 0.15 {t1+5*hold} 0.15 {t1+5*hold+ramp} 0.25
-+ {t1+6*hold} 0.25 {t1+6*hold+ramp} 0.35)
+vhalfp sigp common PWL(0 -0.4 {t1} -0.4 {t1+ramp} -0.3 {t1+hold} -0.3 {t1+hold+ramp} -0.2
++ {t1+2*hold} -0.2 {t1+2*hold+ramp} -0.1 {t1+3*hold} -0.1 {t1+3*hold+ramp} 0
++ {t1+4*hold} 0 {t1+4*hold+ramp} 0.1 {t1+5*hold} 0.1 {t1+5*hold+ramp} 0.2
++ {t1+6*hold} 0.2 {t1+6*hold+ramp} 0.3 {t1+7*hold} 0.3 {t1+7*hold+ramp} 0.4)
+vhalfn common sign PWL(0 -0.4 {t1} -0.4 {t1+ramp} -0.3 {t1+hold} -0.3 {t1+hold+ramp} -0.2
++ {t1+2*hold} -0.2 {t1+2*hold+ramp} -0.1 {t1+3*hold} -0.1 {t1+3*hold+ramp} 0
++ {t1+4*hold} 0 {t1+4*hold+ramp} 0.1 {t1+5*hold} 0.1 {t1+5*hold+ramp} 0.2
++ {t1+6*hold} 0.2 {t1+6*hold+ramp} 0.3 {t1+7*hold} 0.3 {t1+7*hold+ramp} 0.4)
 
 .save v(clk) v(voutp) v(voutn) v(sigp) v(sign) v(vdd) i(vdd)
 .csparam supply = {vdd}

@@ -47,11 +47,14 @@ foreach mode 1 0
   reset
   run
   .include hold_control.inc
+  option keepopinfo
+  set opback = 1
 
   * differential loop: voltage, then current injection
   alter @vbreakp[acmag] = 0.5
   alter @vbreakn[acmag] = -0.5
   ac dec 10 1k 10G
+  .include analysis_op.inc
   let tv = -(v(xdut.sump) - v(xdut.sumn))/(v(sump_ota) - v(sumn_ota))
   set voltageplot = $curplot
   alter @vbreakp[acmag] = 0
@@ -59,6 +62,7 @@ foreach mode 1 0
   alter @iinjp[acmag] = 1
   alter @iinjn[acmag] = -1
   ac dec 10 1k 10G
+  .include analysis_op.inc
   let ota = -(i(vbreakp) - i(vbreakn))
   let ti = (2 - ota)/ota
   let tv = {$voltageplot}.tv
@@ -79,11 +83,13 @@ foreach mode 1 0
   * common-mode loop at the load gates
   alter @vbreakc[acmag] = 1
   ac dec 10 1k 10G
+  .include analysis_op.inc
   let tv = -v(xdut.vcmfb)/v(vcmfb_ota)
   set voltageplot = $curplot
   alter @vbreakc[acmag] = 0
   alter @iinjc[acmag] = 1
   ac dec 10 1k 10G
+  .include analysis_op.inc
   let ota = -i(vbreakc)
   let ti = (1 - ota)/ota
   let tv = {$voltageplot}.tv

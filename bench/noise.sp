@@ -41,7 +41,10 @@ run
 * output noise of the hold loop over the hold gain, which is one by construction
 * Without noopiter the noise analysis stops in its own operating point, which needs gmin stepping.
 option noopiter
-noise v(voutp,voutn) vsigp dec 20 10k 10G
+option keepopinfo
+noise v(voutp,voutn) vsigp dec 20 1 10G
+set opback = 2
+.include analysis_op.inc
 setplot noise2
 let output_uv = 1e6*onoise_total
 let ktc_uv = 1e6*sqrt(2*1.380649e-23*op1.v(kelvin)/const.sampling)

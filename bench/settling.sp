@@ -44,6 +44,7 @@ vhalfn common sign   PWL(0 {-0.4*dir} {tstep} {-0.4*dir} {tstep + 0.5n} {0.4*dir
 
 .control
 let worst = 0
+let farthest = 0
 foreach pol 0 1
   foreach dir 1 -1
     alterparam pol = $pol
@@ -58,10 +59,15 @@ foreach pol 0 1
     if error > worst
       let worst = error
     end
+    let missed = 100*abs(vsettled - 0.8*$dir)/1.6
+    if missed > farthest
+      let farthest = missed
+    end
   end
 end
 let error_pct = worst
-print error_pct
+let full_scale_error_pct = farthest
+print error_pct full_scale_error_pct
 .endc
 
 .end

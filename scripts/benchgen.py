@@ -23,9 +23,10 @@ def banner(name, description):
 
 def probes():
     names = {f"v({node})" for _, nodes in post.stress_devices() for node in nodes if node != "0"}
+    names |= {"v(sigp)", "v(sign)"}
     ordered = sorted(names)
     lines = [".save " + " ".join(ordered[k:k + 6]) for k in range(0, len(ordered), 6)]
-    return banner("probes.inc", "Saved nodes for the stress figure") + "\n".join(lines) + "\n"
+    return banner("probes.inc", "Saved nodes for stress, junctions and input current") + "\n".join(lines) + "\n"
 
 
 def loop_top():
@@ -79,7 +80,7 @@ def held_nodes():
 
 
 def hold_elements():
-    """A source and a 1 GH inductor across each held capacitor and from each phase net to ground: a short at
+    """A source and a 1 TH inductor across each held capacitor and from each phase net to ground: a short at
     DC, open at the loop frequencies.
 
     Each branch also holds a resistor of 1e20 Ohm, which keeps the branch out of the transient and is
@@ -90,7 +91,7 @@ def hold_elements():
     for k, (name, (plus, minus)) in enumerate(pinned(), 1):
         lines.append(f"rfix{k:<3} {plus:<24} open{k:<3} 1e20   $ {name}")
         lines.append(f"vfix{k:<3} open{k:<27} fix{k:<4} 0")
-        lines.append(f"lfix{k:<3} fix{k:<28} {minus:<24} 1G")
+        lines.append(f"lfix{k:<3} fix{k:<28} {minus:<24} 1T")
     return "\n".join(lines) + "\n"
 
 

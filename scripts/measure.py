@@ -137,6 +137,24 @@ def duty_pct(time, clock, start=0.0):
     return 100.0 * float(np.mean(high))
 
 
+def sampling_instants(time, early, level, start):
+    """Falling crossings of an early phase after start: the instants at which its path samples."""
+    times, senses = crossings(time, early, level)
+    return times[(senses < 0) & (times >= start)]
+
+
+def path_skew(first, second, period):
+    """Mean of each second-path instant less the first-path instant before it, less half a period."""
+    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    gaps = [second[second > instant][0] - instant for instant in first if np.any(second > instant)]
+    if len(gaps) < 4:
+        raise MeasureError(f"{len(gaps)} pairs of sampling instants, fewer than four")
+    gaps = np.asarray(gaps)
+    if np.any(np.abs(gaps - period / 2) > period / 4):
+        raise MeasureError("the two paths do not sample in turn")
+    return float(np.mean(gaps)) - period / 2
+
+
 # ------------------------------------------------------------------------------
 # Spectrum of the held samples
 # ------------------------------------------------------------------------------
@@ -216,6 +234,9 @@ def settle_time(times, held, sampled, start, tolerance=0.01 * FULL_SCALE):
 
 DEVICE = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\b", re.I)
 CAPACITOR = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(cap_cmim)\b", re.I)
+NMOS = re.compile(DEVICE.pattern.replace("[np]mos", "nmos"), re.I)
+PMOS = re.compile(DEVICE.pattern.replace("[np]mos", "pmos"), re.I)
+ISOLATION = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(isolbox)\b", re.I)
 INSTANCE = re.compile(r"^(x\S+)\s+(.*)$", re.I)
 
 
@@ -290,6 +311,47 @@ def device_terminals(cells, top, instances, prefix="xdut"):
 def capacitors(cells, top, instances, prefix="xdut"):
     """For each cap_cmim of the named instances: its name and the bench nodes of its plates."""
     return elements(cells, top, instances, CAPACITOR, (2, 3), prefix)
+
+
+def junctions(cells, top, instances, prefix="xdut"):
+    """Every p-n junction of the named instances as (name, p side, n side): source and drain against the
+    bulk of each MOS device, and both diodes of each isolation box (p-well to box, substrate to box)."""
+    found = []
+    for kind, pattern in (("n", NMOS), ("p", PMOS)):
+        for name, (drain, _, source, bulk) in elements(cells, top, instances, pattern, (2, 3, 4, 5), prefix):
+            for side, node in (("s", source), ("d", drain)):
+                found.append((f"{name} {side}b", *((bulk, node) if kind == "n" else (node, bulk))))
+    for name, (well, box, substrate) in elements(cells, top, instances, ISOLATION, (2, 3, 4), prefix):
+        found += [(f"{name} well", well, box), (f"{name} substrate", substrate, box)]
+    if not found:
+        raise MeasureError(f"no junction found in {sorted(instances)}")
+    return found
+
+
+def forward_bias(vectors, junctions, start):
+    """Largest forward voltage across any junction after start, and the junction that sees it."""
+    time = vector(vectors, "time")
+    keep = time >= start
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError("the record ends before the window")
+
+    def wave(node):
+        return np.zeros(np.count_nonzero(keep)) if node == "0" else vector(vectors, f"v({node})")[keep]
+
+    worst, where = -np.inf, ""
+    for name, anode, cathode in junctions:
+        value = float(np.max(wave(anode) - wave(cathode)))
+        if value > worst:
+            worst, where = value, name
+    return worst, where
+
+
+def peak_current(time, source, pin, resistance, start):
+    """Largest current through a source resistance after start, from the voltages at both of its ends."""
+    keep = np.asarray(time) >= start
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError("the record ends before the window")
+    return float(np.max(np.abs(np.asarray(source)[keep] - np.asarray(pin)[keep]))) / resistance
 
 
 def stress(vectors, devices, start, pairs=("gs", "gd", "ds", "gb", "sb", "db")):

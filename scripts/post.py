@@ -16,6 +16,7 @@ from measure import MeasureError  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 STRESSED = {"xbap", "xban", "xbbp", "xbbn", "xsam"}
 STRESS_START = 200e-9
+SOURCE_OHM = 1000.0
 
 
 def deck_parameters(folder):
@@ -56,15 +57,28 @@ def stress_devices():
 
 
 def common_figures(records):
-    """clk_duty_pct of the first record; stress_v over every record and every pair of terminals, and
-    gds_stress_v over gate, drain and source alone."""
-    devices = stress_devices()
-    worst = {"stress_v": (0.0, ""), "gds_stress_v": (0.0, "")}
+    """clk_duty_pct of the first record; over every record after the first 200 ns: stress_v over every pair
+    of terminals, gds_stress_v over gate, drain and source alone, forward_v over every junction, and
+    input_peak_ma, the largest current into either input pin through its 1 kOhm source."""
+    cells = netlists()
+    devices = measure.device_terminals(cells, "cestwopathhold", STRESSED)
+    junctions = measure.junctions(cells, "cestwopathhold", STRESSED)
+    worst = {"stress_v": (0.0, ""), "gds_stress_v": (0.0, ""), "forward_v": (-np.inf, ""),
+             "input_peak_ma": (0.0, "")}
+
+    def keep(name, value, where):
+        if value > worst[name][0]:
+            worst[name] = (value, where)
+
     for vectors in records:
         for name, pairs in (("stress_v", ("gs", "gd", "ds", "gb", "sb", "db")), ("gds_stress_v", ("gs", "gd", "ds"))):
-            value, device = measure.stress(vectors, devices, STRESS_START, pairs)
-            if value > worst[name][0]:
-                worst[name] = (value, device)
+            keep(name, *measure.stress(vectors, devices, STRESS_START, pairs))
+        keep("forward_v", *measure.forward_bias(vectors, junctions, STRESS_START))
+        time = measure.vector(vectors, "time")
+        for side in ("p", "n"):
+            current = measure.peak_current(time, measure.vector(vectors, f"v(sig{side})"),
+                                           measure.vector(vectors, f"v(vin{side})"), SOURCE_OHM, STRESS_START)
+            keep("input_peak_ma", 1000.0 * current, f"vin{side}")
     first = records[0]
     duty = measure.duty_pct(measure.vector(first, "time"), measure.vector(first, "v(clk)"))
     where = ", ".join(f"{name} on {device}" for name, (_, device) in worst.items())
@@ -86,11 +100,27 @@ def held_and_sampled(vectors, start):
 # Benches
 # ------------------------------------------------------------------------------
 
+def sampling_figures(vectors, start):
+    """path_skew_ps, path B's sampling instant less path A's less half a clock period, and the top-plate
+    reference vcmi at each path's sampling instants (vcmi_a_v, vcmi_b_v)."""
+    time = measure.vector(vectors, "time")
+    level = 0.5 * measure.vector(vectors, "v(vdd)")[-1]
+    rises = measure.crossings(time, measure.vector(vectors, "v(clk)"), level)
+    period = float(np.mean(np.diff(rises[0][(rises[1] > 0) & (rises[0] >= start)])))
+    first = measure.sampling_instants(time, measure.vector(vectors, "v(xdut.p1e)"), level, start)
+    second = measure.sampling_instants(time, measure.vector(vectors, "v(xdut.p2e)"), level, start)
+    reference = measure.vector(vectors, "v(xdut.vcmi)")
+    return {"path_skew_ps": 1e12 * measure.path_skew(first, second, period),
+            "vcmi_a_v": float(np.mean(measure.sample(time, reference, first))),
+            "vcmi_b_v": float(np.mean(measure.sample(time, reference, second)))}
+
+
 def function(folder):
     parameters = deck_parameters(folder)
     vectors = measure.read_raw(folder / "function.raw")
-    times, _, held, sampled = held_and_sampled(vectors, parameter(parameters, "lead"))
-    figures = measure.function_figures(held, sampled)
+    lead = parameter(parameters, "lead")
+    times, _, held, sampled = held_and_sampled(vectors, lead)
+    figures = measure.function_figures(held, sampled) | sampling_figures(vectors, lead)
     common, where = common_figures([vectors])
     return figures | common, where
 
@@ -149,7 +179,7 @@ def main(argv):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"worst stress: {where}")
+    print(f"worst: {where}")
     return 0
 
 
