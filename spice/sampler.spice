@@ -113,19 +113,4 @@ xsumbn4   topbn  p1e    sumn   vss  sg13_hv_nmos  w=2u  l=0.45u
 xoutnbn   sbn    p1     voutn  vss  sg13_hv_nmos  w=40u  l=0.45u  ng=4
 xoutpbn   sbn    p1b    voutn  vdd  sg13_hv_pmos  w=70u  l=0.4u   ng=7
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-cw_topap         topap         vss  10f
-cw_topan         topan         vss  10f
-cw_topbp         topbp         vss  10f
-cw_topbn         topbn         vss  10f
-cw_sap           sap           vss  15f
-cw_san           san           vss  15f
-cw_sbp           sbp           vss  15f
-cw_sbn           sbn           vss  15f
-cw_sump          sump          vss  10f
-cw_sumn          sumn          vss  10f
-
 .ends sampler
