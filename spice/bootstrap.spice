@@ -12,8 +12,8 @@
 * within 0.88 vdd of their bulk and the main switch has no body effect. The
 * upper discharge device has a well of its own on middle, because middle is
 * pulled to vss before lower and forward biased a shared well by 0.9 V.
-xbox       lower    vdd      vss      isolbox       w=24u   l=12u
-xshbox     middle   vdd      vss      isolbox       w=10u   l=5u
+xbox       lower    vdd      vss      isolbox       w=12.8u l=14.4u
+xshbox     middle   vdd      vss      isolbox       w=12.8u l=7u
 
 * Main switch, 24 um as four instances so that each draws its own length
 * mismatch. One 14 um device gave 2.3 ps of path skew per sigma.
@@ -59,13 +59,5 @@ xengage    control  on       lower    vss     sg13_hv_nmos  w=0.5u  l=2u
 * gate discharge, stacked because gate reaches in + 0.88 vdd
 xshield    gate     vdd      middle   middle  sg13_hv_nmos  w=6u    l=0.45u
 xdischarge middle   onb      vss      vss     sg13_hv_nmos  w=3u    l=0.45u   $ gate falls after lower
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-cw_gate          gate          vss  5f
-cw_boost         boost         vss  5f
-cw_lower         lower         vss  5f
 
 .ends bootstrap
