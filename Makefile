@@ -5,12 +5,14 @@
 PYTHON  ?= python3
 KLAYOUT ?= klayout
 CONFIG  := signoff/cestwopathhold.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM     := build/signoff/cestwopathhold.sim.spectrum_fast/spec/spectrum_fast/tt
 DRAWN   := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
+MERGED  := $(patsubst layout/%.py,build/merged/%.spice,$(wildcard layout/*.py))
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all spectrum test pytest signoff generated layout setup clean
+.PHONY: all spectrum test pytest signoff generated layout extracted crossed setup clean
 
 all: spectrum
 
@@ -38,11 +40,34 @@ build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	$(KLAYOUT) -zz -r $< -rd output=$@
 
+# Magic writes every finger as a device of its own; the whole-circuit benches
+# simulate the same extraction with parallel fingers merged, which is several
+# times cheaper in ngspice.
+extracted: $(MERGED)
+
+build/merged/%.spice: build/gds/%.gds spice/%.spice scripts/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice spice/$*.spice $@
+
+# signoff's Magic extraction has no device for the kit's isolation box and
+# refuses a schematic that holds one, so the bootstrap is extracted and checked
+# against its schematic without the two box lines; merge_fingers.py adds them
+# back with their junctions.
+build/merged/bootstrap.spice: build/gds/bootstrap.gds build/standin/bootstrap.toml scripts/merge_fingers.py
+	signoff extract build/standin/bootstrap.toml bootstrap
+	$(PYTHON) scripts/merge_fingers.py build/extracted/bootstrap.spice spice/bootstrap.spice $@
+
+build/standin/bootstrap.toml: signoff/bootstrap.toml spice/bootstrap.spice
+	mkdir -p build/standin
+	grep -v -i isolbox spice/bootstrap.spice > build/standin/bootstrap.spice
+	sed -e 's#^schematic = .*#schematic = "build/standin/{cell}.spice"#' \
+	    -e 's#^kind .*#name = "bootstrap-standin"\n&#' signoff/bootstrap.toml > $@
+
 # ------------------------------------------------------------------------------
 # Main job: fast-mode spectrum at the typical corner
 # ------------------------------------------------------------------------------
 
-spectrum: setup
+spectrum: setup extracted
 	signoff sim $(CONFIG) spectrum_fast --corner tt --samples 0
 	$(PYTHON) scripts/plot.py spectrum $(SIM)/spectrum.raw build/spectrum_fast_tt.png
 
@@ -55,9 +80,29 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup layout
-	status=0; signoff run $(CONFIG) || status=$$?; \
+signoff: setup layout extracted build/standin/bootstrap.toml
+	status=0; for config in $(CONFIGS) build/standin/bootstrap.toml; do \
+	  signoff run $$config || status=1; \
+	done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+
+# ------------------------------------------------------------------------------
+# Crossed corners, a design check outside sign-off
+# ------------------------------------------------------------------------------
+
+CROSSED := sf_cold,sf_hot,fs_cold,ff_hot_low,ss_cold_high,ff_cold_rcwcs,ss_hot_rcbcs
+SHORTEST := cestwopathhold:function ota:ota_loop cmfb:cm sampler:match bootstrap:ron
+
+crossed: setup layout extracted
+	mkdir -p build/crossed
+	for pair in $(SHORTEST); do \
+	  config=$${pair%%:*}; bench=$${pair##*:}; \
+	  { echo "include = \"signoff/$$config.toml\""; echo "name = \"crossed-$$config\""; cat corners/crossed.toml; } \
+	    > build/crossed/$$config.toml; \
+	  signoff sim build/crossed/$$config.toml $$bench --corner $(CROSSED) --samples 0 \
+	    --out build/crossed/$$config > build/crossed/$$config.log 2>&1; \
+	  tail -n 30 build/crossed/$$config.log; \
+	done
 
 clean:
 	rm -rf build

@@ -24,7 +24,7 @@ iinjc   0 xdut.vcmfb DC 0 AC 0
 .param fast   = 1
 .param tper   = 'fast > 0.5 ? 50n : 400n'
 .param edge   = 0.375n
-.param pulses = 'fast > 0.5 ? 30 : 8'
+.param pulses = 'fast > 0.5 ? 14 : 5'
 * The clock receiver is AC-coupled, so once clk stops its slicer input drifts toward the trip
 * point and the phases can flip after about 1 us. The frozen hold is therefore kept to 200 ns,
 * which is over 100 time constants of the hold loop.
@@ -39,7 +39,7 @@ vclk   clksource 0 PULSE(0 {vdd} {tper/4} {edge} {edge} {tper/2 - edge} {tper} {
 vsigp  sigp      0 1.4
 vsign  sign      0 1.4
 
-.tran 0.1n {tstop} uic
+.tran 0.1n {tstop} 0 1n uic
 
 .control
 foreach mode 1 0

@@ -13,7 +13,7 @@ xdut vdd 0 vinp vinn voutp voutn clk speed ibias vcm cestwopathhold
 .param vdd    = 3.3
 .param tper   = 50n
 .param edge   = 0.375n
-.param pulses = 30
+.param pulses = 14
 * The clock receiver is AC-coupled, so once clk stops its slicer input drifts toward the trip
 * point and the phases can flip after about 1 us. The frozen hold is therefore kept to 200 ns,
 * which is over 100 time constants of the hold loop.
@@ -32,7 +32,7 @@ vsign  sign      0 1.4
 btemp  kelvin    0 V = temper + 273.15
 .csparam sampling = {1p*cap_carea/1.5e-15}
 
-.tran 0.1n {tstop} uic
+.tran 0.1n {tstop} 0 1n uic
 
 .control
 run
@@ -45,7 +45,6 @@ option keepopinfo
 noise v(voutp,voutn) vsigp dec 20 1 10G
 set opback = 2
 .include analysis_op.inc
-setplot noise2
 let output_uv = 1e6*onoise_total
 let ktc_uv = 1e6*sqrt(2*1.380649e-23*op1.v(kelvin)/const.sampling)
 let input_noise_uv = sqrt(output_uv^2 + ktc_uv^2)

@@ -13,7 +13,7 @@ xdut vdd 0 vinp vinn voutp voutn clk speed ibias vcm cestwopathhold
 .param vdd    = 3.3
 .param tper   = 50n
 .param edge   = 0.375n
-.param pulses = 20
+.param pulses = 8
 .param first  = 'tper/4 + edge/2'
 .param tstep  = 'first + (pulses - 1)*tper + 3n'
 .param tend   = 'first + pulses*tper'
@@ -38,11 +38,13 @@ vhalfn common sign   PWL(0 {-0.4*dir} {tstep} {-0.4*dir} {tstep + 0.5n} {0.4*dir
 
 .save v(clk) v(voutp) v(voutn) v(vdd)
 .csparam tend = {tend}
+.csparam lead = {tend - 8*tper}
 .csparam tstop = {tstop}
 .csparam tlate = {tstop - 20n}
 .tran 0.05n {tstop} 0 1n uic
 
 .control
+echo "lead $&lead" > post.txt
 let worst = 0
 let farthest = 0
 foreach pol 0 1

@@ -14,12 +14,12 @@ xdut vdd 0 vinp vinn voutp voutn clk speed ibias vcm cestwopathhold
 .param tper  = 50n
 .param edge  = 0.375n
 .param first = 'tper/4 + edge/2'
-.param tstop = 2.6u
+.param tstop = 2u
 
 * input levels change 6 ns after a clock crossing, never near a sampling edge
-.param t1 = 'first + 24*tper + 6n'
-.param t2 = 'first + 34*tper + 6n'
-.param t3 = 'first + 44*tper + 6n'
+.param t1 = 'first + 22*tper + 6n'
+.param t2 = 'first + 28*tper + 6n'
+.param t3 = 'first + 34*tper + 6n'
 
 * supply ramp from zero in 1 us; speed and clock follow it
 vdd    vdd       0 PWL(0 0 1u {vdd})

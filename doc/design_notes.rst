@@ -175,3 +175,111 @@ project is named.
    converges by dynamic gmin stepping at tt and ss_cold (op_error_mv 0.21
    and 0.04 mV). The rshunt was taken out again, and so were the .nodeset
    lines on the phases, which the pins make redundant.
+
+5 Corners, mismatch and stress
+==============================
+
+The failures below were met while the first cut was brought to every corner
+and mismatch sample and its core was drawn. Unless a bench of the project is
+named, the figures come from short whole-circuit benches outside the
+repository (a 1 us run at a constant or sinusoidal full-scale input, or a
+0.8 us run at a quiet input), simulated on the schematic with `signoff sim`.
+
+5.1 Boosted gate against the substrate
+   The boosted gate sits at the input plus 0.88 vdd, so the gate-to-bulk
+   voltage of the main switch and the drain-to-bulk voltage of the upper
+   discharge device reached 4.52 V at ff_cold. The main switch and the
+   tracking device now sit in an isolated p-well (the kit's isolbox) tied to
+   lower, which is the input while the switch is on and vss while it is off,
+   and the upper discharge device in a second box tied to its own source. The
+   largest voltage across a bootstrap device fell to 3.45 V at tt, and the
+   main switch lost its body effect.
+
+5.2 Shared isolated well forward biased
+   With the upper discharge device in the same box as the main switch, middle
+   was pulled to vss while lower still sat at the input, which forward biased
+   the box by 0.91 V at every turn-off. That device now has a box of its own
+   on middle.
+
+5.3 Precharge well below its source
+   With the n-well of the precharge and pass devices on boost, boost fell to
+   0.79 vdd when lower was grounded while the precharge device's p+ terminal
+   sat at vdd, a forward bias of 0.61 V. The well is now switched, to vdd
+   while off (gate low) and to boost while on (control low). With a 1 um
+   switch to boost the well lagged the rising boost by 0.36 V, so that switch
+   is 4 um.
+
+5.4 Turn-on contention
+   The clamp of lower released on a fixed slow edge after on, so the
+   tracking device joined the input to vss for about 3 ns (0.83 mA per pin).
+   An inverter on middle, which follows the gate, released the clamp when the
+   gate had risen past the tracking device's threshold, but a weak inverter
+   left 0.25 ns of overlap. The clamp is now a NAND of middle and on with a
+   strong stacked pull-down.
+
+5.5 Turn-off forward bias
+   With the clamp released by middle only, lower was grounded after the gate
+   had fallen. The opening switch kicked its output, the bottom plate that
+   now floats behind an open top plate, 0.35 V below the p-well (ff_cold).
+   The NAND grounds lower as soon as on falls, and the discharge device was
+   halved so that the gate falls after lower. The largest forward bias of a
+   bootstrap or sampler junction is 0.25 V at tt in the function bench.
+
+5.6 Input kick
+   Once the contention was gone, the current into a pin still peaked at 0.46
+   to 0.60 mA (tt to ff_cold). It is the charge of the switch itself: the
+   gate charge, which the input supplies through the boost capacitor's lower
+   plate at turn-on, and the channel charge, which returns to the pin at
+   turn-off, about 0.3 pC each. The pass device was narrowed to 1.5 um,
+   which spreads the turn-on. The row on input_peak_ma holds it to the
+   0.8 mA that a full-scale change already draws through the 1 kOhm source.
+
+5.7 Offset difference between the paths
+   In the twenty mismatch samples of the first cut the fs/2 tone took SFDR
+   down to 56.8 dB. Over twelve samples of the quiet-input bench at ff_cold
+   the offset difference between the paths was 0.88 mV rms (1.36 mV at
+   worst), where 1 mV puts the tone at -60 dBc. With each summing-node switch
+   drawn as four separate 2 um instances instead of one 12 um device it fell
+   to 0.32 mV rms (0.58 mV at worst). A switch between the two top plates of
+   each path, opened after the top-plate switches on a delayed early phase,
+   was also tried and gave 0.35 mV rms over six samples, so it was not kept.
+
+5.8 Skew between the paths
+   path_skew_ps in the function bench reads -8.1 ps at tt. Over the five
+   corners, from the instants at which p1e and p2e fall in a short run, it
+   spreads from -8.4 ps (tt) to +10.8 ps (ss_hot). Path A's sampling edge
+   passes a rising slicer output, a falling steer and a rising flip, and
+   path B's the opposite edges and the pass gate, so each stage adds a
+   corner-dependent difference of 3 to 40 ps, and they cancel only in part.
+   Three attempts are recorded.
+
+   a. A differential receiver (sense against trip, cross-coupled PMOS loads)
+      whose two outputs fed matched inverters, so that both sampling edges
+      start as a falling edge of one side of a pair. With one input fixed at
+      trip, the tail follows sense on the rising edge only, and the skew grew
+      to 200 ps at tt and 900 ps at fs_hot.
+   b. A replica of the slicer at its own lengths, a third of its width,
+      instead of the long-channel replica. The spread grew to -15.5 ps
+      (ff_cold) to +9.8 ps (ss_hot).
+   c. The steer trim. It moves every corner by 7 to 10 ps per 0.1 um, so at
+      best it centres the 19 ps spread, leaving about 9.6 ps.
+
+   The row stands on the pending list with its figure.
+
+5.9 Clock phases above the supply
+   At ff_cold the supply is 3.6 V, the limit of the stress row. The clock
+   generator's phases overshoot it by up to 31 mV as they switch, so every
+   switch gated by a phase sees more than 3.6 V from gate to bulk, and the
+   bootstrap's own logic nodes (clamp, control) overshoot or undershoot by up
+   to 0.12 V. The largest figure is 3.72 V at ff_cold, against 4.52 V in the
+   first cut. A smaller pass device and engage device moved the worst node
+   but not the figure. The row stands on the pending list.
+
+5.10 Extracted fingers
+   Magic writes every finger as a device, so the drawn OTA simulated as 172
+   transistors against 9 in its schematic, and the function bench took 71 %
+   longer. The whole-circuit benches now simulate the extraction with the
+   fingers of each schematic instance merged back into one device
+   (`scripts/merge_fingers.py`), which keeps every extracted capacitance and
+   each separate instance that the schematic draws for its mismatch. KLU cut
+   a function run by 5 % only and was not adopted.

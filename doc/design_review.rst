@@ -209,3 +209,94 @@ D1 Path offset mismatch at fs/2
 D2 Stress against the substrate
    See R3. The boosted node against the substrate gives 3.9 to 4.7 V over
    the corners in the function and settling benches.
+
+5 Review of the first cut
+=========================
+
+A review of the first cut's netlists, benches and waveforms found the faults
+below. Each was worked in the second cut. The figures come from the whole
+sign-off run named in the README (section 2) unless a design note is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R6
+     - Power-up with speed low was never simulated, although the slow mode
+       moves every bias and the CMFB target.
+     - minor
+     - A slow-mode start-up bench with the same definition as the fast one.
+     - startup_slow row at every corner.
+   * - R7
+     - The boosted gate faced the grounded substrate, 4.52 V from gate to
+       bulk at ff_cold, and the pass device saw 3.76 V from gate to drain.
+     - serious
+     - Main switch and tracking device in an isolated p-well on lower, the
+       upper discharge device in a second box on its own source (design
+       notes 5.1 and 5.2). The clock phases still overshoot the 3.6 V supply
+       at ff_cold, so the row is not met there (design note 5.9).
+     - stress row at every corner, pending with its figure.
+   * - R8
+     - The n-well of the precharge device sat on boost, 0.61 V below the
+       device's p+ terminal at vdd once lower was grounded.
+     - moderate
+     - The well is switched between vdd and boost (design note 5.3), and
+       lower is grounded before the gate falls (design note 5.5).
+     - forward_function and forward_spectrum rows (0.3 V) at every corner.
+   * - R9
+     - The clamp of lower released on a fixed slow edge, so the input and
+       vss fought through the tracking device for 3 ns (0.83 mA per pin).
+     - moderate
+     - The clamp is NAND(middle, on), released once the gate has risen past
+       the tracking threshold (design note 5.4). The switch's own charge
+       still draws 0.46 to 0.60 mA (design note 5.6).
+     - input_peak row (0.8 mA) at every corner.
+   * - R10
+     - The offset difference between the paths put the fs/2 tone at
+       -56.8 dBc in mismatch samples at ff_cold.
+     - serious
+     - Summing-node switches as four separate 2 um instances each (design
+       note 5.7).
+     - sfdr_fast_mismatch row, four samples at every corner.
+   * - R11
+     - With no mismatch the paths' sampling instants differ by about 8 ps at
+       tt.
+     - serious
+     - Three attempts recorded (design note 5.8); the skew spreads from
+       -8 ps to +11 ps over the corners.
+     - path_skew row, pending with its figure.
+   * - R12
+     - vcmi jumps by about 0.3 V at every phase edge.
+     - moderate
+     - No change. It has recovered before either sampling instant, and the
+       two paths see the same value there (1.0704 V against 1.0696 V at tt).
+     - vcmi_a_v and vcmi_b_v printed by the function bench.
+   * - R13
+     - The top of the input range was never checked: an output clipping at
+       1.77 V per side would have passed every row.
+     - serious
+     - Nine function levels to +/-0.8 V, and the settled value after a
+       full-scale step against the ideal.
+     - function rows and the full_scale row at every corner.
+   * - R14
+     - The noise sweep left out the flicker noise below 10 kHz, and only the
+       plain operating point was checked against the settled hold.
+     - minor
+     - The sweep starts at 1 Hz, with the fixture's inductors raised to
+       1 TH so that they stay open there, and the ac and noise analyses'
+       own operating points are checked against the settled hold.
+     - noise_fast row; analysis_op_error_mv printed by the loop and noise
+       benches, which stop with an error above 5 mV.
+   * - R15
+     - The whole run took 270.7 CPU minutes, over the 200 that a two-core
+       machine can finish within the CI limit.
+     - moderate
+     - Shorter lead-ins and frozen holds, a 1 ns step limit in the loop and
+       noise benches, reltol 3e-4 and trtol 10, and the drawn cells
+       simulated with merged fingers (design note 5.10 and section 6).
+     - CPU table of the README.

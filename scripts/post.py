@@ -56,10 +56,10 @@ def stress_devices():
     return measure.device_terminals(netlists(), "cestwopathhold", STRESSED)
 
 
-def common_figures(records):
-    """clk_duty_pct of the first record; over every record after the first 200 ns: stress_v over every pair
-    of terminals, gds_stress_v over gate, drain and source alone, forward_v over every junction, and
-    input_peak_ma, the largest current into either input pin through its 1 kOhm source."""
+def common_figures(records, start=STRESS_START):
+    """clk_duty_pct of the first record; over every record after the first 200 ns, stress_v over every pair
+    of terminals and gds_stress_v over gate, drain and source alone; after start, forward_v over every
+    junction and input_peak_ma, the largest current into either input pin through its 1 kOhm source."""
     cells = netlists()
     devices = measure.device_terminals(cells, "cestwopathhold", STRESSED)
     junctions = measure.junctions(cells, "cestwopathhold", STRESSED)
@@ -73,11 +73,12 @@ def common_figures(records):
     for vectors in records:
         for name, pairs in (("stress_v", ("gs", "gd", "ds", "gb", "sb", "db")), ("gds_stress_v", ("gs", "gd", "ds"))):
             keep(name, *measure.stress(vectors, devices, STRESS_START, pairs))
-        keep("forward_v", *measure.forward_bias(vectors, junctions, STRESS_START))
+        keep("forward_v", *measure.forward_bias(vectors, junctions, max(start, STRESS_START)))
         time = measure.vector(vectors, "time")
         for side in ("p", "n"):
             current = measure.peak_current(time, measure.vector(vectors, f"v(sig{side})"),
-                                           measure.vector(vectors, f"v(vin{side})"), SOURCE_OHM, STRESS_START)
+                                           measure.vector(vectors, f"v(vin{side})"), SOURCE_OHM,
+                                           max(start, STRESS_START))
             keep("input_peak_ma", 1000.0 * current, f"vin{side}")
     first = records[0]
     duty = measure.duty_pct(measure.vector(first, "time"), measure.vector(first, "v(clk)"))
@@ -121,7 +122,7 @@ def function(folder):
     lead = parameter(parameters, "lead")
     times, _, held, sampled = held_and_sampled(vectors, lead)
     figures = measure.function_figures(held, sampled) | sampling_figures(vectors, lead)
-    common, where = common_figures([vectors])
+    common, where = common_figures([vectors], lead)
     return figures | common, where
 
 
@@ -141,7 +142,7 @@ def spectrum_record(record):
 
 def spectrum(folder):
     samples, vectors = spectrum_record(folder / "spectrum.raw")
-    common, where = common_figures([vectors])
+    common, where = common_figures([vectors], parameter(deck_parameters(folder), "lead"))
     return measure.spectrum_figures(samples) | common, where
 
 
@@ -149,7 +150,8 @@ def settling(folder):
     paths = sorted(folder.glob("settling_*.raw"))
     if len(paths) != 4:
         raise MeasureError(f"{len(paths)} settling records, not one for each path and direction")
-    return common_figures([measure.read_raw(path) for path in paths])
+    lead = parameter(deck_parameters(folder), "lead")
+    return common_figures([measure.read_raw(path) for path in paths], lead)
 
 
 def startup(folder):

@@ -14,8 +14,8 @@
 *
 * Each summing-node switch is four 2 um instances. As one 12 um device its
 * charge, which partly reaches the other path through the summing node, set
-* most of the offset difference between the paths: 0.86 mV rms at ff_cold,
-* where 1 mV puts the fs/2 tone at -60 dBc. Split and narrowed, 0.25 mV.
+* most of the offset difference between the paths, and 1 mV of that puts the
+* fs/2 tone at -60 dBc.
 
 *-------------------------------------------------------------------------------
 * path A, plus side

@@ -302,6 +302,123 @@ def test_stress_fails_on_an_unknown_instance(stress_record):
 
 
 # ------------------------------------------------------------------------------
+# Junctions and input current
+# ------------------------------------------------------------------------------
+
+JUNCTION_CELLS = measure.subcircuits((CASES / "junctions.spice").read_text())
+
+
+def test_junctions_with_their_sides():
+    found = {name: (anode, cathode) for name, anode, cathode in measure.junctions(JUNCTION_CELLS, "top", {"xcell"})}
+    assert found["xcell.xsw sb"] == ("xdut.w", "b") and found["xcell.xsw db"] == ("xdut.w", "a")
+    assert found["xcell.xup sb"] == ("vdd", "vdd") and found["xcell.xup db"] == ("b", "vdd")
+    assert found["xcell.xbox well"] == ("xdut.w", "vdd") and found["xcell.xbox substrate"] == ("0", "vdd")
+    assert len(found) == 6
+
+
+def junction_record(well, out):
+    time = np.linspace(0, 1e-6, 101)
+    return {"time": time, "v(xdut.w)": np.full(101, well), "v(a)": np.full(101, 1.0), "v(b)": out, "v(vdd)": np.full(101, 3.3)}
+
+
+def test_forward_bias_known_and_after_the_window():
+    out = np.full(101, 1.0)
+    out[10] = 0.2
+    out[60] = 0.6
+    vectors = junction_record(1.0, out)
+    junctions = measure.junctions(JUNCTION_CELLS, "top", {"xcell"})
+    assert measure.forward_bias(vectors, junctions, 0.0) == (pytest.approx(0.8), "xcell.xsw sb")
+    assert measure.forward_bias(vectors, junctions, 0.5e-6) == (pytest.approx(0.4), "xcell.xsw sb")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_forward_bias_takes_the_worst_junction_in_either_order(order):
+    out = np.full(101, 3.6)
+    vectors = junction_record(0.0, out)
+    junctions = measure.junctions(JUNCTION_CELLS, "top", {"xcell"})[::order]
+    assert measure.forward_bias(vectors, junctions, 0.0) == (pytest.approx(0.3), "xcell.xup db")
+
+
+def test_reverse_bias_reads_negative():
+    vectors = junction_record(0.0, np.full(101, 1.0))
+    junctions = measure.junctions(JUNCTION_CELLS, "top", {"xcell"})
+    value, _ = measure.forward_bias(vectors, junctions, 0.0)
+    assert value == pytest.approx(0.0) or value < 0
+
+
+def test_forward_bias_fails_on_an_unrecorded_node():
+    vectors = junction_record(0.0, np.full(101, 1.0))
+    del vectors["v(xdut.w)"]
+    with pytest.raises(MeasureError):
+        measure.forward_bias(vectors, measure.junctions(JUNCTION_CELLS, "top", {"xcell"}), 0.0)
+
+
+def test_junctions_fail_without_devices():
+    with pytest.raises(MeasureError):
+        measure.junctions({"top": (["a"], ["xnone a b"]), "b": ([], [])}, "top", {"xnone"})
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_peak_current_of_either_sign(sign):
+    time = np.linspace(0, 1e-6, 101)
+    source = np.full(101, 1.4)
+    pin = source.copy()
+    pin[20] = 1.4 - sign * 0.5
+    pin[70] = 1.4 - sign * 0.2
+    assert measure.peak_current(time, source, pin, 1000.0, 0.0) == pytest.approx(0.5e-3)
+    assert measure.peak_current(time, source, pin, 1000.0, 0.5e-6) == pytest.approx(0.2e-3)
+
+
+def test_peak_current_fails_past_the_record():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError):
+        measure.peak_current(time, time, time, 1000.0, 2e-6)
+
+
+# ------------------------------------------------------------------------------
+# Sampling instants
+# ------------------------------------------------------------------------------
+
+PERIOD = 50e-9
+
+
+def early_phase(delay, count=12, edge=100e-12):
+    """An early phase whose falling edge is centred at delay into each period, sampled every 10 ps."""
+    time = np.arange(0, count * PERIOD, 10e-12)
+    since = (time - delay + PERIOD / 4) % PERIOD - PERIOD / 4
+    level = np.maximum(0.5 - since / edge, 0.5 + (since - PERIOD / 2) / edge)
+    return time, 3.3 * np.clip(level, 0.0, 1.0)
+
+
+@pytest.mark.parametrize("skew", [5e-12, -5e-12])
+def test_path_skew_known_with_its_sign(skew):
+    time, first = early_phase(1e-9)
+    _, second = early_phase(1e-9 + PERIOD / 2 + skew)
+    a = measure.sampling_instants(time, first, 1.65, 0.0)
+    b = measure.sampling_instants(time, second, 1.65, 0.0)
+    assert measure.path_skew(a, b, PERIOD) == pytest.approx(skew, abs=0.2e-12)
+    assert measure.path_skew(b, a, PERIOD) == pytest.approx(-skew, abs=0.2e-12)
+
+
+def test_sampling_instants_are_falling_edges():
+    time, first = early_phase(1e-9)
+    instants = measure.sampling_instants(time, first, 1.65, 0.0)
+    assert np.allclose(np.diff(instants), PERIOD)
+    assert np.interp(instants[0] - 1e-9, time, first) > 1.65
+
+
+def test_path_skew_needs_four_pairs():
+    with pytest.raises(MeasureError):
+        measure.path_skew([0.0, PERIOD, 2 * PERIOD], [PERIOD / 2, 1.5 * PERIOD, 2.5 * PERIOD], PERIOD)
+
+
+def test_path_skew_fails_when_paths_do_not_alternate():
+    first = np.arange(6) * PERIOD
+    with pytest.raises(MeasureError):
+        measure.path_skew(first, first + 2e-9, PERIOD)
+
+
+# ------------------------------------------------------------------------------
 # Bench glue
 # ------------------------------------------------------------------------------
 
