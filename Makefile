@@ -60,7 +60,7 @@ build/merged/bootstrap.spice: build/gds/bootstrap.gds build/standin/bootstrap.to
 build/standin/bootstrap.toml: signoff/bootstrap.toml spice/bootstrap.spice
 	mkdir -p build/standin
 	grep -v -i isolbox spice/bootstrap.spice > build/standin/bootstrap.spice
-	sed -e 's#^schematic = .*#schematic = "build/standin/{cell}.spice"#' \
+	sed -e '/^extracted = /d' -e 's#^schematic = .*#schematic = "build/standin/{cell}.spice"#' \
 	    -e 's#^kind .*#name = "bootstrap-standin"\n&#' signoff/bootstrap.toml > $@
 
 # ------------------------------------------------------------------------------

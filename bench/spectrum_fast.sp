@@ -13,7 +13,7 @@ xdut vdd 0 vinp vinn voutp voutn clk speed ibias vcm cestwopathhold
 .param vdd   = 3.3
 .param tper  = 50n
 .param edge  = 0.375n
-.param lead  = 0.75u
+.param lead  = 0.4u
 .param tstop = 'lead + 65*tper'
 
 * fin = 15 fs/128 at -1 dBFS, half of the differential swing on each side

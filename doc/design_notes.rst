@@ -245,9 +245,10 @@ repository (a 1 us run at a constant or sinusoidal full-scale input, or a
    was also tried and gave 0.35 mV rms over six samples, so it was not kept.
 
 5.8 Skew between the paths
-   path_skew_ps in the function bench reads -8.1 ps at tt. Over the five
-   corners, from the instants at which p1e and p2e fall in a short run, it
-   spreads from -8.4 ps (tt) to +10.8 ps (ss_hot). Path A's sampling edge
+   path_skew_ps in the function bench spreads from -7.0 ps (tt) to +7.6 ps
+   (ss_hot) over the five corners, and reaches -13.2 ps at fs_cold among the
+   crossed corners. In short runs of the first cut's clock generator it
+   spread from -8.4 ps (tt) to +10.8 ps (ss_hot). Path A's sampling edge
    passes a rising slicer output, a falling steer and a rising flip, and
    path B's the opposite edges and the pass gate, so each stage adds a
    corner-dependent difference of 3 to 40 ps, and they cancel only in part.
@@ -266,14 +267,24 @@ repository (a 1 us run at a constant or sinusoidal full-scale input, or a
 
    The row stands on the pending list with its figure.
 
-5.9 Clock phases above the supply
-   At ff_cold the supply is 3.6 V, the limit of the stress row. The clock
-   generator's phases overshoot it by up to 31 mV as they switch, so every
-   switch gated by a phase sees more than 3.6 V from gate to bulk, and the
-   bootstrap's own logic nodes (clamp, control) overshoot or undershoot by up
-   to 0.12 V. The largest figure is 3.72 V at ff_cold, against 4.52 V in the
-   first cut. A smaller pass device and engage device moved the worst node
-   but not the figure. The row stands on the pending list.
+5.9 Stress at 3.6 V
+   At ff_cold the supply is 3.6 V, the limit of the stress row itself. The
+   clock generator's phases overshoot it by up to 31 mV as they switch, so
+   every switch gated by a phase sees more than 3.6 V from gate to bulk, and
+   the bootstrap's own logic nodes (clamp, control and the NAND's stack node)
+   overshoot or undershoot the rails by up to 0.12 V. Three attempts are
+   recorded, each in the 1 us full-scale bench at ff_cold.
+
+   a. The isolated wells of notes 5.1 and 5.2 with a clamp inverter on
+      middle: 3.79 V, from the clamp overshooting vdd as on rose.
+   b. The NAND clamp with a 3 um pull-up on on: 3.75 V.
+   c. A 1 um pull-up on on and a 1 um pull-up on middle: 3.72 V, kept. A
+      narrower engage, release and stack device on top of it gave 3.76 V,
+      because the clamp then undershot further.
+
+   With the drawn cells the function bench gives 3.67 V at ff_cold
+   (`signoff sim signoff/cestwopathhold.toml function --corner ff_cold`).
+   The row stands on the pending list with its figure.
 
 5.10 Extracted fingers
    Magic writes every finger as a device, so the drawn OTA simulated as 172
@@ -283,3 +294,110 @@ repository (a 1 us run at a constant or sinusoidal full-scale input, or a
    (`scripts/merge_fingers.py`), which keeps every extracted capacitance and
    each separate instance that the schematic draws for its mismatch. KLU cut
    a function run by 5 % only and was not adopted.
+
+6 Crossed corners
+=================
+
+Each block's shortest bench was run once at seven corners that cross the
+locked ones: the skewed processes at both temperature ends at 2.7 V
+(sf_cold, sf_hot, fs_cold; fs_hot is locked), fast devices at 2.7 V and
+125 C (ff_hot_low), slow devices at 3.6 V and -40 C (ss_cold_high), and the
+passives against the transistors (ff_cold with worst-case resistors and
+capacitors, ss_hot with best-case ones). The corners are in
+`corners/crossed.toml`, and `make crossed` appends them to each
+configuration and runs its bench with `signoff sim`: the function bench of
+the whole circuit (extracted sampler, bootstrap, OTA and CMFB, schematic
+bias and clock generator), and the drawn blocks' own benches on their
+extracted layouts. Every block works at every crossed corner, and the
+figures are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Held error (%)
+     - Stress (V)
+     - Forward (V)
+     - Input peak (mA)
+     - Path skew (ps)
+     - OTA PM (deg)
+     - CM error (mV)
+     - Gain mismatch (%)
+     - Ron (Ohm)
+   * - sf_cold
+     - 0.0085
+     - 2.91
+     - 0.19
+     - 0.41
+     - -1.3
+     - 71.4
+     - 8.6
+     - 1.2e-05
+     - 67
+   * - sf_hot
+     - 0.0284
+     - 2.80
+     - 0.15
+     - 0.30
+     - 1.0
+     - 71.5
+     - 7.4
+     - 1.2e-05
+     - 129
+   * - fs_cold
+     - 0.0192
+     - 2.94
+     - 0.19
+     - 0.37
+     - -13.2
+     - 72.1
+     - 9.2
+     - 1.2e-05
+     - 64
+   * - ff_hot_low
+     - 0.0242
+     - 2.82
+     - 0.15
+     - 0.31
+     - -2.2
+     - 72.9
+     - 7.4
+     - 1.3e-05
+     - 122
+   * - ss_cold_high
+     - 0.0068
+     - 3.70
+     - 0.19
+     - 0.46
+     - -5.8
+     - 73.3
+     - 10.2
+     - 1.1e-05
+     - 55
+   * - ff_cold_rcwcs
+     - 0.0072
+     - 3.67
+     - 0.19
+     - 0.58
+     - -9.6
+     - 73.4
+     - 9.4
+     - 1.1e-05
+     - 49
+   * - ss_hot_rcbcs
+     - 0.0280
+     - 2.82
+     - 0.16
+     - 0.25
+     - 7.6
+     - 71.0
+     - 8.5
+     - 1.3e-05
+     - 138
+
+Every row of the function bench holds there except two that are already
+pending at the locked corners. The stress row misses at the two corners with
+a 3.6 V supply (3.70 V at ss_cold_high, 3.67 V at ff_cold_rcwcs), for the
+reason of note 5.9, and path_skew misses at five of the seven, by up to
+-13.2 ps at fs_cold (note 5.8). No block was changed for a crossed corner,
+and none of them became a row of its own.

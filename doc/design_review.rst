@@ -300,3 +300,106 @@ sign-off run named in the README (section 2) unless a design note is named.
        noise benches, reltol 3e-4 and trtol 10, and the drawn cells
        simulated with merged fingers (design note 5.10 and section 6).
      - CPU table of the README.
+
+6 Review of the changed plan
+============================
+
+The second cut changed the bootstrap's topology (isolated wells, a switched
+precharge well, the NAND clamp), split the summing-node switches, added rows
+and changed the benches, the simulator options and the extraction that the
+benches simulate. One reviewer read only the specification and a description
+of these changes with the bootstrap's netlist, and ran decks of its own: two
+bootstraps with ideal on and onb pulses, a 1 pF load each and a shared
+1 kOhm input, at several corners and on and onb skews, a mismatch spread of
+single devices over 60 seeds, and a small two-path spectrum at two reltol
+values. It did not run the whole circuit, the clock generator, the OTA or the
+CMFB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R16
+     - With ideal on and onb switching together, the gate falls 130 to
+       360 ps before lower is grounded, the well goes to vdd while boost is
+       still above it, and boost's p+ is forward biased by 0.32 to 0.33 V
+       at ss_cold.
+     - serious
+     - Not changed in this cut. In the whole circuit, whose clock generator
+       aligns p1 with p1b and p2 with p2b, the largest forward bias is
+       0.28 V at ff_cold and 0.20 V at ss_cold over the five corners, and
+       0.19 V over the seven crossed corners. The order still rests on
+       sizing, not on an interlock, so the margin depends on the alignment
+       of the two phases.
+     - forward_function and forward_spectrum rows at every corner; the
+       crossed-corner table of the design notes.
+   * - R17
+     - Grounding lower first, with onb 0.4 to 1.0 ns late at ff_cold,
+       pumps middle to 3.7 to 4.5 V through the NAND's input device, and
+       the tracking device then joins the input to the grounded lower
+       (0.85 to 1.08 mA). An interlock that discharges the gate only once
+       clamp is high, with a smaller NAND, kept the forward bias at 0.23 V
+       but left 0.87 to 0.93 mA of input current at ff_cold.
+     - serious
+     - Not changed in this cut, for the same reason as R16. A tracking
+       device that turns off before lower is grounded is needed before
+       the interlock can be taken. Open, in the closing note of this work.
+     - input_peak and forward rows at every corner in the whole circuit.
+   * - R18
+     - At ff_cold the bootstrap's own nodes (control, the NAND's stack
+       node) exceed 3.6 V even with on and onb inside the rails, so the
+       stress row is not missed only through the clock's overshoot.
+     - moderate
+     - Accepted. Design note 5.9 names both, and the row stands on the
+       pending list with its figure.
+     - stress row, pending.
+   * - R19
+     - The kit draws length and width mismatch once per instance with no
+       width scaling, so splitting a switch into four instances halves its
+       length spread in simulation, which silicon would not show. Scaled
+       by width alone, the first cut's 0.88 mV rms of path offset
+       difference would become about 0.72 mV.
+     - moderate
+     - Accepted as a note. The rows are judged on the kit's statistics,
+       and the narrower switches (8 um against 12 um) are a real gain. The
+       offset difference between the paths is a constant that the ADC's
+       background calibration removes with the gain mismatch. The finger
+       merge keeps each schematic instance as one device, so the extracted
+       netlist draws as many mismatch samples as the schematic.
+     - sfdr_fast_mismatch row; the finger merge tests.
+   * - R20
+     - The +/-2 ps path_skew limit has no basis in the image budget
+       (215 ps for -50 dBc, 68 ps for -60 dBc), and the skew is taken at
+       vdd/2 rather than at the top-plate switch's threshold.
+     - moderate
+     - The limit stays as set for this cut, and the row stands on the
+       pending list with its figure. At tt the instants at vdd/2 and at
+       0.7 vdd differ by less than 0.2 ps.
+     - path_skew row, pending.
+   * - R21
+     - A start-up figure of 0.012 us cannot be a power-up time.
+     - moderate
+     - No change. The figure runs from vdd crossing 90 % of its final
+       value, as defined, and the circuit already works during the 1 us
+       ramp. The bench applies nonzero levels and the measurement fails on
+       an output that never settles (case S1).
+     - startup and startup_slow rows.
+   * - R22
+     - With on high through power-up, lower floats up to 0.84 V above the
+       input and the bootstrap is forward biased until about 60 ns after
+       the ramp, and no row measures forward bias at power-up.
+     - minor
+     - No hold at power-up was added. forward_v is printed by the start-up
+       benches (0.62 V at tt, during the ramp) and judged only in the
+       function and spectrum benches after their lead-in.
+     - forward_v printed by startup and startup_slow.
+   * - R23
+     - The boost is 0.72 to 0.76 vdd in this netlist, not 0.88 vdd.
+     - minor
+     - The cell's comments were corrected.
+     - none needed.

@@ -9,9 +9,10 @@
 * ------------------------------------------------------------------------------
 * The main switch and the tracking device sit in an isolated p-well tied to
 * lower, which is the input while on and vss while off, so their gates stay
-* within 0.88 vdd of their bulk and the main switch has no body effect. The
-* upper discharge device has a well of its own on middle, because middle is
-* pulled to vss before lower and forward biased a shared well by 0.9 V.
+* within the boost (about 0.75 vdd) of their bulk, and the main switch has no
+* body effect. The upper discharge device has a well of its own on middle,
+* because middle is pulled to vss before lower and forward biased a shared
+* well by 0.9 V.
 xbox       lower    vdd      vss      isolbox       w=12.8u l=14.4u
 xshbox     middle   vdd      vss      isolbox       w=12.8u l=7u
 
@@ -56,7 +57,7 @@ xpass      gate     control  boost    well    sg13_hv_pmos  w=1.5u  l=0.4u    $ 
 xrelease   control  on       vdd      vdd     sg13_hv_pmos  w=1u    l=0.4u
 xengage    control  on       lower    vss     sg13_hv_nmos  w=0.5u  l=2u
 
-* gate discharge, stacked because gate reaches in + 0.88 vdd
+* gate discharge, stacked because gate reaches the input plus the boost
 xshield    gate     vdd      middle   middle  sg13_hv_nmos  w=6u    l=0.45u
 xdischarge middle   onb      vss      vss     sg13_hv_nmos  w=3u    l=0.45u   $ gate falls after lower
 
