@@ -12,7 +12,7 @@ MERGED  := $(patsubst layout/%.py,build/merged/%.spice,$(wildcard layout/*.py))
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all spectrum test pytest signoff generated layout extracted crossed setup clean
+.PHONY: all spectrum test pytest signoff generated layout extracted crossed pictures setup clean
 
 all: spectrum
 
@@ -39,6 +39,13 @@ layout: $(DRAWN)
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	$(KLAYOUT) -zz -r $< -rd output=$@
+
+# layout picture for the documents, committed as doc/layout_core.png
+pictures: setup layout
+	$(KLAYOUT) -zz -r scripts/layout_png.py -rd cells="sampler bootstrap ota cmfb" \
+	  -rd folder=build/gds -rd output=build/layout_core.png
+	$(PYTHON) scripts/plot.py layout build/layout_core.png sampler bootstrap ota cmfb
+	cp build/layout_core.png doc/layout_core.png
 
 # Magic writes every finger as a device of its own; the whole-circuit benches
 # simulate the same extraction with parallel fingers merged, which is several

@@ -46,6 +46,11 @@ foreach mode 1 0
   alterparam fast = $mode
   reset
   run
+
+  * With the drawn sampler the frozen hold's operating point at ss_cold failed
+  * by every stepping method; a 1e12 Ohm shunt on each node lets gmin stepping
+  * finish, and op_error_mv still holds the result to the settled hold.
+  option rshunt=1e12
   .include hold_control.inc
   option keepopinfo
   set opback = 1

@@ -180,8 +180,12 @@ box("Metal1", 23.225, 5.9, 24.4, 6.3)
 stack("Metal1", "Metal5", 14.15, 11.05)
 stack("Metal1", "Metal3", 24.75, 11.05)
 
-# both rings on the vdd bus
-for x in (16.19, 20.81, 26.79):
+# The main box's ring rides on boost, which never falls below lower, so the box
+# stays reverse biased while the input is above a rising supply; the shield
+# box's ring is on vdd.
+box("Via1", 16.19 - 0.095, 12.855, 16.19 + 0.095, 13.045)
+spans["boost", 12.95].append(16.19)
+for x in (20.81, 26.79):
     box("Via1", x - 0.095, 12.155, x + 0.095, 12.345)
     spans["vdd", 12.25].append(x)
 

@@ -52,6 +52,7 @@ def loop_top():
 
 HELD = {"xsam", "xbap", "xban", "xbbp", "xbbn", "xcmfb", "xclk"}
 PHASES = ["p1", "p1b", "p1e", "p2", "p2b", "p2e"]
+STACKED = {"bootstrap": ["cstack"]}
 
 
 def held_capacitors():
@@ -62,10 +63,23 @@ def held_capacitors():
     return [(name, plates) for plates, name in found.items()]
 
 
+def stacked_nodes():
+    """Inner nodes of a stack of two devices that are both off in one of the holds, by their bench names."""
+    _, body = post.netlists()["cestwopathhold"]
+    found = []
+    for line in body:
+        words = [word.lower() for word in line.split() if "=" not in word]
+        for node in STACKED.get(words[-1], []):
+            found.append(f"{words[0]}.{node}")
+    return sorted(found)
+
+
 def pinned():
     """Every branch of the fixture: the held capacitors, then the phases against ground, because the
-    phase generator is a latch and its operating point is otherwise free to pick the other state."""
-    return held_capacitors() + [(f"phase {phase}", (f"xdut.{phase}", "0")) for phase in PHASES]
+    phase generator is a latch and its operating point is otherwise free to pick the other state, then
+    the inner nodes of stacks whose devices are both off, which have no DC path at all."""
+    return (held_capacitors() + [(f"phase {phase}", (f"xdut.{phase}", "0")) for phase in PHASES]
+            + [(f"stack {node}", (f"xdut.{node}", "0")) for node in stacked_nodes()])
 
 
 def held_nodes():

@@ -17,7 +17,7 @@ import measure  # noqa: E402
 import post  # noqa: E402
 
 
-def spectrum(record, picture, title="Fast mode, tt, schematic"):
+def spectrum(record, picture, title="Fast mode, tt, drawn cells extracted"):
     samples, _ = post.spectrum_record(record)
     figures = measure.spectrum_figures(samples)
     power = measure.powers(samples)
@@ -41,12 +41,29 @@ def spectrum(record, picture, title="Fast mode, tt, schematic"):
         print(f"{name} = {value:.6g}")
 
 
+def layout(picture, *cells):
+    """The cells' pictures, written beside the output by layout_png.py, side by side with their names."""
+    figure, axes = plt.subplots(1, len(cells), figsize=(2.0 * len(cells), 2.2), dpi=90)
+    for axis, cell in zip(np.atleast_1d(axes), cells):
+        path = Path(f"{picture}.{cell}.png")
+        if not path.is_file():
+            raise measure.MeasureError(f"{path}: no picture of {cell}")
+        axis.imshow(plt.imread(path))
+        axis.set_title(cell, fontsize=9)
+        axis.axis("off")
+    figure.tight_layout()
+    figure.savefig(picture)
+
+
+COMMANDS = {"spectrum": (spectrum, "RECORD PICTURE [TITLE]"), "layout": (layout, "PICTURE CELL...")}
+
+
 def main(argv):
-    if len(argv) < 4 or argv[1] != "spectrum":
-        print("usage: plot.py spectrum RECORD PICTURE [TITLE]", file=sys.stderr)
+    if len(argv) < 3 or argv[1] not in COMMANDS:
+        print("usage: " + "; ".join(f"plot.py {name} {usage}" for name, (_, usage) in COMMANDS.items()), file=sys.stderr)
         return 2
     try:
-        spectrum(*argv[2:])
+        COMMANDS[argv[1]][0](*argv[2:])
     except measure.MeasureError as error:
         print(f"plot.py: {error}", file=sys.stderr)
         return 1

@@ -97,14 +97,18 @@ def results_table(folder):
 
 
 def cpu_table(folder):
-    """Seconds from each run's start to its last log, summed over the corners and samples of each bench."""
+    """Seconds from each ngspice run's start to its last log, summed over the corners and samples of each bench
+    of every configuration of the run, planted faults included."""
     seconds, counts, longest = defaultdict(float), defaultdict(int), defaultdict(float)
-    for start in sorted((folder / "spec").glob("*/*/run.log.cmd")):
+    for start in sorted(folder.parent.glob("*/**/run.log.cmd")):
+        parts = start.relative_to(folder.parent).parts
+        if ".extract." in parts[0] or ".sim." in parts[0]:
+            continue
         logs = [path for path in start.parent.glob("*.log") if path.is_file()]
         if not logs:
             continue
         spent = max(path.stat().st_mtime for path in logs) - start.stat().st_mtime
-        bench = start.parent.parent.name
+        bench = f"{parts[0]}: fault {parts[parts.index('faults') + 1]}" if "faults" in parts else f"{parts[0]}: {parts[-3]}"
         seconds[bench] += spent
         counts[bench] += 1
         longest[bench] = max(longest[bench], spent)

@@ -10,10 +10,12 @@
 * The main switch and the tracking device sit in an isolated p-well tied to
 * lower, which is the input while on and vss while off, so their gates stay
 * within the boost (about 0.75 vdd) of their bulk, and the main switch has no
-* body effect. The upper discharge device has a well of its own on middle,
+* body effect. The box's n-well rides on boost, which never falls below lower:
+* on vdd it was forward biased at power-up, when the input sits above the
+* rising supply. The upper discharge device has a well of its own on middle,
 * because middle is pulled to vss before lower and forward biased a shared
 * well by 0.9 V.
-xbox       lower    vdd      vss      isolbox       w=12.8u l=14.4u
+xbox       lower    boost    vss      isolbox       w=12.8u l=14.4u
 xshbox     middle   vdd      vss      isolbox       w=12.8u l=7u
 
 * Main switch, 24 um as four instances so that each draws its own length

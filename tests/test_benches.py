@@ -54,3 +54,9 @@ def test_every_held_capacitor_gets_one_fixture():
     plates = {tuple(nodes) for _, nodes in benchgen.held_capacitors()}
     assert len(plates) == len(benchgen.held_capacitors())
     assert ("xdut.xsam.topap", "xdut.sap") in plates and ("xdut.xbbn.boost", "xdut.xbbn.lower") in plates
+
+
+def test_stacked_nodes_of_every_bootstrap_are_pinned():
+    pinned = {plus for _, (plus, minus) in benchgen.pinned() if minus == "0"}
+    for instance in ("xbap", "xban", "xbbp", "xbbn"):
+        assert f"xdut.{instance}.cstack" in pinned
