@@ -222,8 +222,9 @@ repository (a 1 us run at a constant or sinusoidal full-scale input, or a
    had fallen. The opening switch kicked its output, the bottom plate that
    now floats behind an open top plate, 0.35 V below the p-well (ff_cold).
    The NAND grounds lower as soon as on falls, and the discharge device was
-   halved so that the gate falls after lower. The largest forward bias of a
-   bootstrap or sampler junction is 0.25 V at tt in the function bench.
+   halved so that the gate falls after lower. In the whole sign-off run the
+   largest forward bias of a bootstrap or sampler junction in the function
+   bench is 0.16 V at tt and 0.25 V at ff_cold.
 
 5.6 Input kick
    Once the contention was gone, the current into a pin still peaked at 0.46
@@ -233,6 +234,7 @@ repository (a 1 us run at a constant or sinusoidal full-scale input, or a
    turn-off, about 0.3 pC each. The pass device was narrowed to 1.5 um,
    which spreads the turn-on. The row on input_peak_ma holds it to the
    0.8 mA that a full-scale change already draws through the 1 kOhm source.
+   In the whole sign-off run it is 0.38 mA at tt and 0.52 mA at ff_cold.
 
 5.7 Offset difference between the paths
    In the twenty mismatch samples of the first cut the fs/2 tone took SFDR
@@ -245,9 +247,9 @@ repository (a 1 us run at a constant or sinusoidal full-scale input, or a
    was also tried and gave 0.35 mV rms over six samples, so it was not kept.
 
 5.8 Skew between the paths
-   path_skew_ps in the function bench spreads from -7.0 ps (tt) to +7.6 ps
-   (ss_hot) over the five corners, and reaches -13.2 ps at fs_cold among the
-   crossed corners. In short runs of the first cut's clock generator it
+   path_skew_ps in the function bench spreads from -7.1 ps (tt) to +8.0 ps
+   (ss_hot) over the five corners in the whole sign-off run, and reaches
+   -12.5 ps at fs_cold among the crossed corners. In short runs of the first cut's clock generator it
    spread from -8.4 ps (tt) to +10.8 ps (ss_hot). Path A's sampling edge
    passes a rising slicer output, a falling steer and a rising flip, and
    path B's the opposite edges and the pass gate, so each stage adds a
@@ -295,6 +297,27 @@ repository (a 1 us run at a constant or sinusoidal full-scale input, or a
    each separate instance that the schematic draws for its mismatch. KLU cut
    a function run by 5 % only and was not adopted.
 
+5.11 Frozen-hold operating point with the drawn sampler
+   With the sampler's extraction in place of its schematic, the loop
+   bench's operating point at ss_cold failed by dynamic and true gmin
+   stepping, by source stepping and by the transient operating point, and
+   the run took 18 minutes to fail. Pinning the inner node of the clamp's
+   NMOS stack, which floats in the off bootstrap, and a longer clocked
+   lead-in did not help. A 1e12 Ohm shunt on every node, set only before the
+   frozen hold's operating point, lets dynamic gmin stepping finish
+   (op_error_mv 0.06 mV at ss_cold), and left the margins at tt unchanged to
+   0.01 degree. The stack nodes stay pinned as well.
+
+5.12 Isolated well at power-up
+   In the start-up bench at tt and ff_cold and in the slow spectrum at
+   ff_cold, ngspice stopped with 'timestep too small' at the isolation box's
+   diode. During the supply ramp the input (1.65 V) sits above vdd (1.2 V),
+   so with its n-well on vdd the main box was forward biased. The box's
+   n-well now rides on boost, which never falls below lower, and gmin was
+   raised to 1e-11 S; both runs now finish. The box's capacitance on boost
+   lowers the boost a little: the held error at tt rose from 0.007 % to
+   0.016 %, and the input kick fell from 0.42 to 0.38 mA at tt.
+
 6 Crossed corners
 =================
 
@@ -308,8 +331,11 @@ capacitors, ss_hot with best-case ones). The corners are in
 configuration and runs its bench with `signoff sim`: the function bench of
 the whole circuit (extracted sampler, bootstrap, OTA and CMFB, schematic
 bias and clock generator), and the drawn blocks' own benches on their
-extracted layouts. Every block works at every crossed corner, and the
-figures are listed in the following table.
+extracted layouts. The function and bootstrap figures come from the design
+as signed off; the OTA, CMFB and sampler figures come from a run made
+before the bootstrap's box moved to boost (note 5.12), which their benches
+do not contain. Every block works at every crossed corner, and the figures
+are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -325,79 +351,183 @@ figures are listed in the following table.
      - Gain mismatch (%)
      - Ron (Ohm)
    * - sf_cold
-     - 0.0085
-     - 2.91
-     - 0.19
-     - 0.41
-     - -1.3
+     - 0.0122
+     - 2.93
+     - 0.15
+     - 0.34
+     - -2.4
      - 71.4
      - 8.6
      - 1.2e-05
-     - 67
+     - 66
    * - sf_hot
-     - 0.0284
-     - 2.80
-     - 0.15
-     - 0.30
-     - 1.0
+     - 0.0315
+     - 2.87
+     - 0.13
+     - 0.24
+     - 1.8
      - 71.5
      - 7.4
      - 1.2e-05
-     - 129
+     - 127
    * - fs_cold
-     - 0.0192
+     - 0.0159
      - 2.94
-     - 0.19
-     - 0.37
-     - -13.2
+     - 0.18
+     - 0.32
+     - -12.5
      - 72.1
      - 9.2
      - 1.2e-05
-     - 64
+     - 63
    * - ff_hot_low
-     - 0.0242
+     - 0.0301
      - 2.82
-     - 0.15
-     - 0.31
-     - -2.2
+     - 0.13
+     - 0.27
+     - -2.5
      - 72.9
      - 7.4
      - 1.3e-05
-     - 122
+     - 119
    * - ss_cold_high
-     - 0.0068
+     - 0.0125
      - 3.70
-     - 0.19
-     - 0.46
-     - -5.8
+     - 0.16
+     - 0.43
+     - -4.9
      - 73.3
      - 10.2
      - 1.1e-05
-     - 55
+     - 54
    * - ff_cold_rcwcs
-     - 0.0072
-     - 3.67
-     - 0.19
-     - 0.58
-     - -9.6
+     - 0.0203
+     - 3.68
+     - 0.18
+     - 0.53
+     - -10.2
      - 73.4
      - 9.4
      - 1.1e-05
      - 49
    * - ss_hot_rcbcs
-     - 0.0280
-     - 2.82
-     - 0.16
-     - 0.25
-     - 7.6
+     - 0.0306
+     - 2.84
+     - 0.14
+     - 0.22
+     - 8.1
      - 71.0
      - 8.5
      - 1.3e-05
-     - 138
+     - 135
 
 Every row of the function bench holds there except two that are already
 pending at the locked corners. The stress row misses at the two corners with
-a 3.6 V supply (3.70 V at ss_cold_high, 3.67 V at ff_cold_rcwcs), for the
-reason of note 5.9, and path_skew misses at five of the seven, by up to
--13.2 ps at fs_cold (note 5.8). No block was changed for a crossed corner,
+a 3.6 V supply (3.70 V at ss_cold_high, 3.68 V at ff_cold_rcwcs), for the
+reason of note 5.9, and path_skew misses at six of the seven, by up to
+-12.5 ps at fs_cold (note 5.8). No block was changed for a crossed corner,
 and none of them became a row of its own.
+
+7 Simulator options and record lengths
+======================================
+
+The first cut's whole run took 270.7 CPU minutes, over the 200 that a
+two-core machine could finish within the CI limit. Three attempts were made
+on the bench side, and each is kept.
+
+a. Shorter records: the function lead-in from 19.5 to 9.5 clock periods,
+   the fast-spectrum lead-in from 1.5 us to 0.4 us, the clocked lead-in
+   before the frozen hold from 30 to 14 periods (fast) and from 8 to 5
+   (slow) in the loop bench and to 14 in the noise bench, the settling
+   bench's from 20 to 8 periods, and the fast start-up record from 6 us to
+   2 us. The loop and noise benches also got a 1 ns step limit: without one,
+   ngspice held their transients to 0.1 ns steps, which halved their time.
+b. reltol 3e-4 (from 1e-4) and trtol 10 (from 7). In the fast spectrum at
+   tt, reltol 3e-4 with a 0.75 us lead-in cut a run from 559 s to 327 s, and
+   trtol 10 took it to 298 s.
+c. The drawn cells simulated with their fingers merged (note 5.10).
+
+A maximum step of 4 ns in the slow spectrum cut 14 % more, but the run at
+ff_cold then stopped at the isolation box's diode, so the step stays at
+2 ns. reltol 5e-4 cut another 19 % from the fast spectrum but moved its
+image by 1.8 dB, and KLU cut 5 %; neither was adopted. gmin was raised to
+1e-11 S for the power-up of note 5.12.
+
+The rows that these changes touch are listed in the following table, at tt
+on the drawn core. Before is the benches as they stood in the first cut,
+with reltol 1e-4 (`signoff sim` of each bench with those decks, outside the
+repository); after is the whole sign-off run named in the README. Every
+change is far inside its row's margin. The path skew moved by 0.8 ps, which
+is large against the project's +/-2 ps but small against the skew itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Before
+     - After
+   * - function_typical (%)
+     - 1
+     - 0.0154
+     - 0.0156
+   * - path_skew (ps)
+     - +/-2
+     - -7.86
+     - -7.09
+   * - stress (V)
+     - 3.6
+     - 3.435
+     - 3.433
+   * - forward_function (V)
+     - 0.3
+     - 0.158
+     - 0.157
+   * - input_peak (mA)
+     - 0.8
+     - 0.386
+     - 0.382
+   * - sfdr_fast (dBc)
+     - 60
+     - 82.84
+     - 82.77
+   * - image_fast, nominal (dBc)
+     - -50
+     - -79.01
+     - -79.66
+   * - sfdr_slow (dBc)
+     - 60
+     - 82.24
+     - 82.18
+   * - settling_fast (%)
+     - 0.1
+     - 0.0010
+     - 0.0026
+   * - full_scale (%)
+     - 1
+     - 0.087
+     - 0.085
+   * - noise_fast (uV)
+     - 350
+     - 243.3
+     - 248.9
+   * - pm_fast and pm_slow (deg)
+     - 60
+     - 75.62 and 82.20
+     - 75.62 and 82.19
+   * - pm_cm_fast and pm_cm_slow (deg)
+     - 45
+     - 94.87 and 91.30
+     - 94.88 and 91.28
+   * - startup (us)
+     - 3
+     - 0.0125
+     - 0.0122
+   * - startup_slow (us)
+     - 3
+     - 1.0002
+     - 1.0002
+
+The whole run still takes 266 CPU minutes and 38 minutes of wall time on 8
+cores, of which the 25 fast spectra take 154 minutes. The item stands on the
+pending list with that figure.

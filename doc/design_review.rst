@@ -268,13 +268,14 @@ sign-off run named in the README (section 2) unless a design note is named.
        tt.
      - serious
      - Three attempts recorded (design note 5.8); the skew spreads from
-       -8 ps to +11 ps over the corners.
+       -7.1 ps to +8.0 ps over the corners.
      - path_skew row, pending with its figure.
    * - R12
      - vcmi jumps by about 0.3 V at every phase edge.
      - moderate
      - No change. It has recovered before either sampling instant, and the
-       two paths see the same value there (1.0704 V against 1.0696 V at tt).
+       two paths see the same value there to 1 mV (1.0693 V against 1.0683 V
+       at tt in the whole sign-off run).
      - vcmi_a_v and vcmi_b_v printed by the function bench.
    * - R13
      - The top of the input range was never checked: an output clipping at
@@ -331,11 +332,10 @@ CMFB.
        at ss_cold.
      - serious
      - Not changed in this cut. In the whole circuit, whose clock generator
-       aligns p1 with p1b and p2 with p2b, the largest forward bias is
-       0.28 V at ff_cold and 0.20 V at ss_cold over the five corners, and
-       0.19 V over the seven crossed corners. The order still rests on
-       sizing, not on an interlock, so the margin depends on the alignment
-       of the two phases.
+       aligns p1 with p1b and p2 with p2b, the largest forward bias in the
+       whole sign-off run is 0.25 V at ff_cold and 0.16 V at ss_cold. The
+       order still rests on sizing, not on an interlock, so the margin
+       depends on the alignment of the two phases.
      - forward_function and forward_spectrum rows at every corner; the
        crossed-corner table of the design notes.
    * - R17
@@ -394,10 +394,15 @@ CMFB.
        input and the bootstrap is forward biased until about 60 ns after
        the ramp, and no row measures forward bias at power-up.
      - minor
-     - No hold at power-up was added. forward_v is printed by the start-up
-       benches (0.62 V at tt, during the ramp) and judged only in the
-       function and spectrum benches after their lead-in.
-     - forward_v printed by startup and startup_slow.
+     - The same power-up made ngspice stop at the box's diode in the
+       start-up bench, so the main box's n-well was moved from vdd to boost
+       (design note 5.12), and the box no longer forward biases. The other
+       junctions of the bootstrap still do during the ramp, and no hold at
+       power-up was added. forward_v is printed by the start-up benches and
+       judged only in the function and spectrum benches after their
+       lead-in.
+     - startup rows at every corner; forward_v printed by startup and
+       startup_slow.
    * - R23
      - The boost is 0.72 to 0.76 vdd in this netlist, not 0.88 vdd.
      - minor

@@ -25,6 +25,12 @@ def rows():
     return found
 
 
+def figure_source():
+    """Where the whole-circuit figures come from: the drawn cells' extraction where the configuration has any."""
+    drawn = [cell["name"] for cell in tomllib.loads(CONFIG.read_text()).get("cell", []) if cell.get("layout")]
+    return "extracted core" if drawn else "schematic"
+
+
 def corners():
     return tomllib.loads((ROOT / "signoff" / "cestwopathhold.limits.toml").read_text())["corner"]
 
@@ -64,7 +70,7 @@ def logged(folder, figure):
             if text:
                 values = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", text)
                 if values:
-                    found.append((point.name.replace("_sample_", " sample ").replace("_temp_", " temp="), float(values[-1]), "schematic"))
+                    found.append((point.name.replace("_sample_", " sample ").replace("_temp_", " temp="), float(values[-1]), figure_source()))
     return found
 
 
@@ -72,7 +78,7 @@ def results_table(folder):
     measured = defaultdict(list)
     with open(folder / "spec" / "values.csv") as stream:
         for entry in csv.DictReader(stream):
-            measured[entry["row"]].append((entry["where"], float(entry["value"]), entry["netlist"]))
+            measured[entry["row"]].append((entry["where"], float(entry["value"]), figure_source()))
     lines = ["| Row | Limit | tt | Worst (where) | Status | Source |", "|---|---|---|---|---|---|"]
     for row in rows():
         values = measured.get(row["name"])

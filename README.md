@@ -7,7 +7,9 @@ shared telescopic OTA, so the gain needs no capacitor ratio and the OTA works in
 It gives 40 MS/s from a 20 MHz clock in fast mode and 5 MS/s from a 2.5 MHz clock in slow
 (telemetry) mode, where the speed pin cuts the OTA bias eightfold. The price of two paths is an
 image at fs/2 - fin, which the design holds with one OTA, bottom-plate sampling on early phases
-made by a balanced generator, and matched switch and capacitor arrays.
+made by a balanced generator, and matched switch and capacitor arrays. The input switches are
+bootstrapped in isolated p-wells that follow the input, so no device holds the boosted gate
+against the substrate.
 
 ## 1 Block diagram
 
@@ -24,16 +26,17 @@ capacitors, which the OTA holds in turn.
 ```
 
 The top cell, `spice/cestwopathhold.spice`, only connects six leaf cells, one a file under
-`spice/`.
+`spice/`. Four of them are drawn, and every whole-circuit bench simulates their extracted
+layouts; the bias and clock generator are simulated as schematics.
 
-| Cell      | Function                                                                    |
-|-----------|-----------------------------------------------------------------------------|
-| bootstrap | input switch with a boost capacitor precharged to vdd, four used            |
-| sampler   | sampling capacitors of both paths, top-plate switches and hold switches     |
-| ota       | fully differential telescopic cascode OTA with NMOS input                   |
-| cmfb      | switched-capacitor common-mode feedback, one bank refreshed in each phase   |
-| bias      | cascode bias from ibias, 8:1 speed mirror, vcmi and vbp replicas            |
-| clockgen  | clock receiver at the mean of clk and non-overlapping phases with early ones |
+| Cell      | Function                                                                    | View in the benches |
+|-----------|-----------------------------------------------------------------------------|---------------------|
+| bootstrap | input switch with a boost capacitor precharged to vdd, four used            | extracted layout    |
+| sampler   | sampling capacitors of both paths, top-plate switches and hold switches     | extracted layout    |
+| ota       | fully differential telescopic cascode OTA with NMOS input                   | extracted layout    |
+| cmfb      | switched-capacitor common-mode feedback, one bank refreshed in each phase   | extracted layout    |
+| bias      | cascode bias from ibias, 8:1 speed mirror, vcmi and vbp replicas            | schematic           |
+| clockgen  | clock receiver at the mean of clk and non-overlapping phases with early ones | schematic           |
 
 The top cell has these ports, in this order.
 
@@ -51,82 +54,125 @@ The top cell has these ports, in this order.
 ## 2 Results
 
 The figures below come from the whole sign-off run that `.ci/run` made on a clean clone of
-commit c8479bb, with an empty HOME, on 2026-12-20 (38 minutes of wall time on 8 cores). Its
-verdict was SIGNOFF OPEN: every item that failed stands on `signoff/pending`. Every figure comes
-from the schematic with estimated wire loads. No cell is drawn yet and the model is not built,
-so no figure comes from an extracted layout or from the model. The tables were written by
-`scripts/results.py` from that run's report folder.
+commit 51f6458 with an empty HOME, on 2026-12-20, which passed in 38 minutes of wall time on
+8 cores. The whole-circuit configuration ended SIGNOFF OPEN, with every failed item on
+`signoff/pending`; sampler, OTA, CMFB and the bootstrap's stand-in ended SIGNOFF PASS, and the
+bootstrap ended SIGNOFF OPEN on its LVS item (section 3). Every whole-circuit figure comes from
+the extracted core: the sampler, bootstrap, OTA and CMFB are simulated from their extracted
+layouts, the bias and clock generator, which are not drawn, from their schematics. The model is
+not built, so no figure comes from it. The tables were written by `scripts/results.py` from that
+run's report folder.
 
-The rows of the specification and the project's own stress row are listed in the following
-table. The tt column holds the worst value at tt, over its mismatch samples where the row has
-them. image_fast runs four fixed-seed mismatch samples at each corner, and noise_fast runs at
-125 C at each corner's process and supply.
+The rows of the specification and the project's own rows are listed in the following table.
+The tt column holds the worst value at tt, over its mismatch samples where the row has them.
+image_fast and sfdr_fast_mismatch run four fixed-seed mismatch samples at each corner, and
+noise_fast runs at 125 C at each corner's process and supply.
 
 | Row | Limit | tt | Worst (where) | Status | Source |
 |---|---|---|---|---|---|
-| function_typical | <= 1 % | 0.02732 | 0.02732 (tt) | met | schematic |
-| function_corners | <= 1 % | 0.02732 | 0.04826 (ff_cold) | met | schematic |
-| sfdr_fast | >= 60 dBc | 86.47 | 82.24 (ss_cold) | met | schematic |
-| sfdr_slow | >= 60 dBc | 88.13 | 80.52 (ss_cold) | met | schematic |
-| image_fast | <= -50 dBc | -72.21 | -72.21 (tt sample 4) | met | schematic |
-| settling_fast | <= 0.1 % | 0.0003813 | 0.0004813 (ff_cold) | met | schematic |
-| noise_fast | <= 350 uV | 155.9 | 162.9 (ss_hot temp=125) | met | schematic |
-| pm_fast | >= 60 deg | 76.38 | 72.99 (ss_cold) | met | schematic |
-| pm_slow | >= 60 deg | 82.54 | 81.43 (ss_cold) | met | schematic |
-| pm_cm_fast | >= 45 deg | 97.9 | 96.55 (ss_cold) | met | schematic |
-| pm_cm_slow | >= 45 deg | 92.31 | 91.67 (ss_hot) | met | schematic |
-| startup | <= 3 us | 0.0125 | 0.0125 (tt) | met | schematic |
-| power_fast | <= 4 mW | 2.292 | 2.292 (tt) | met | schematic |
-| power_slow | <= 0.6 mW | 0.4341 | 0.4341 (tt) | met | schematic |
+| function_typical | <= 1 % | 0.0156 | 0.0156 (tt) | met | extracted core |
+| function_corners | <= 1 % | 0.0156 | 0.02963 (ss_hot) | met | extracted core |
+| sfdr_fast | >= 60 dBc | 82.77 | 78.38 (ff_cold) | met | extracted core |
+| sfdr_slow | >= 60 dBc | 82.18 | 78.49 (ff_cold) | met | extracted core |
+| image_fast | <= -50 dBc | -72.95 | -72.85 (ss_hot sample 1) | met | extracted core |
+| settling_fast | <= 0.1 % | 0.002575 | 0.01628 (fs_hot) | met | extracted core |
+| noise_fast | <= 350 uV | 248.9 | 278.4 (ff_cold temp=125) | met | extracted core |
+| pm_fast | >= 60 deg | 75.62 | 71.06 (ss_hot) | met | extracted core |
+| pm_slow | >= 60 deg | 82.19 | 81.05 (ss_cold) | met | extracted core |
+| pm_cm_fast | >= 45 deg | 94.88 | 93.79 (ss_cold) | met | extracted core |
+| pm_cm_slow | >= 45 deg | 91.28 | 90.83 (ss_hot) | met | extracted core |
+| startup | <= 3 us | 0.01225 | 0.01225 (tt) | met | extracted core |
+| power_fast | <= 4 mW | 2.349 | 2.349 (tt) | met | extracted core |
+| power_slow | <= 0.6 mW | 0.4412 | 0.4412 (tt) | met | extracted core |
 | model_image | <= 3 dB | | | pending, not measured | |
-| image_fast_stretch | <= -60 dBc | -72.21 | -72.21 (tt sample 4) | stretch, met | schematic |
-| sfdr_fast_stretch | >= 66 dBc | 86.47 | 82.24 (ss_cold) | stretch, met | schematic |
-| sfdr_slow_stretch | >= 66 dBc | 88.13 | 80.52 (ss_cold) | stretch, met | schematic |
-| stress | <= 3.6 V | 4.381 | 4.524 (ff_cold) | pending | schematic |
+| image_fast_stretch | <= -60 dBc | -72.95 | -72.85 (ss_hot sample 1) | stretch, met | extracted core |
+| sfdr_fast_stretch | >= 66 dBc | 82.77 | 78.38 (ff_cold) | stretch, met | extracted core |
+| sfdr_slow_stretch | >= 66 dBc | 82.18 | 78.49 (ff_cold) | stretch, met | extracted core |
+| stress | <= 3.6 V | 3.433 | 3.673 (ff_cold) | pending | extracted core |
+| forward_function | <= 0.3 V | 0.1569 | 0.2458 (ff_cold) | met | extracted core |
+| forward_spectrum | <= 0.3 V | 0.1564 | 0.231 (ff_cold) | met | extracted core |
+| input_peak | <= 0.8 mA | 0.3823 | 0.5151 (ff_cold) | met | extracted core |
+| sfdr_fast_mismatch | >= 60 dBc | 65.12 | 63.11 (ff_cold sample 2) | met | extracted core |
+| path_skew | >= -2 and <= 2 ps | -7.091 | 7.958 (ss_hot) | pending | extracted core |
+| startup_slow | <= 3 us | 1 | 1 (tt) | met | extracted core |
+| full_scale | <= 1 % | 0.08474 | 0.09816 (fs_hot) | met | extracted core |
 
 Gain error and offset, before trim, come from the function bench at each corner. They are
 differential and referred to the input.
 
 | Corner | Gain error (%) | Offset (mV) | Held error (%) |
 |---|---|---|---|
-| tt | -0.03013 | -0.05052 | 0.02732 |
-| ss_hot | -0.04015 | -0.03651 | 0.02844 |
-| ss_cold | 0.0184 | -0.05024 | 0.02267 |
-| ff_cold | -0.08167 | -0.04138 | 0.04826 |
-| fs_hot | -0.02972 | -0.05023 | 0.0277 |
+| tt | -0.02147 | -0.009193 | 0.0156 |
+| ss_hot | -0.04538 | -0.01512 | 0.02963 |
+| ss_cold | -0.007844 | -0.02214 | 0.01056 |
+| ff_cold | -0.03773 | 0.007181 | 0.02305 |
+| fs_hot | -0.03733 | -0.01702 | 0.02705 |
 
 The fast-mode spectrum at tt is shown below (`doc/spectrum_fast_tt.png`, drawn by
 `scripts/plot.py` from the tt record of the same run).
 
 ![Fast-mode spectrum at tt](doc/spectrum_fast_tt.png)
 
-Two results need a designer's attention. The stress row is not met: the boosted gate node sits
-at the input plus about 0.88 vdd against the grounded substrate, so the gate-to-bulk voltage of
-the bootstrap switch reaches 4.52 V at ff_cold, while gate, drain and source alone stay at or
-below 3.76 V. In mismatch samples the paths hold different offsets, which puts a tone at fs/2:
-over the twenty mismatch samples of spectrum_fast the SFDR fell to 56.8 dB, although no locked
-row judges SFDR there (section 4 of the design review).
+Two rows need a designer's attention. The stress row is met at four corners but not at ff_cold
+(3.67 V), where the supply is the 3.6 V limit itself and every switching node overshoots it a
+little. The path skew stays between -7.1 ps and +8.0 ps against the project's +/-2 ps, which
+puts the image near -78 dBc at the specification's input frequency. Both stand on
+`signoff/pending` with three recorded attempts in `doc/design_notes.rst`.
 
 The CPU time of each bench in that run is listed in the following table. Each figure is the
-time from a run's start to its last log, with one ngspice run a core.
+time from a run's start to its last log, with one ngspice run a core and eight at a time. The
+whole run is over the 200 CPU minutes that a two-core machine could finish within the CI limit,
+and the item stands on `signoff/pending`.
 
 | Bench | Runs | CPU minutes, all runs | Longest run (s) |
 |---|---|---|---|
-| function | 5 | 11.1 | 149 |
-| loop | 5 | 25.3 | 329 |
-| noise | 5 | 13.7 | 170 |
-| settling | 5 | 23.0 | 315 |
-| spectrum_fast | 25 | 142.7 | 398 |
-| spectrum_slow | 5 | 27.1 | 361 |
-| startup | 5 | 27.8 | 365 |
-| all | 55 | 270.7 | |
+| bootstrap-standin: ron | 3 | 0.3 | 7 |
+| bootstrap: ron | 3 | 0.4 | 7 |
+| cestwopathhold: fault ota_inputs_swapped | 2 | 3.6 | 112 |
+| cestwopathhold: function | 5 | 12.7 | 162 |
+| cestwopathhold: loop | 5 | 11.1 | 146 |
+| cestwopathhold: noise | 5 | 5.7 | 71 |
+| cestwopathhold: settling | 5 | 13.4 | 172 |
+| cestwopathhold: spectrum_fast | 25 | 154.2 | 406 |
+| cestwopathhold: spectrum_slow | 5 | 39.3 | 494 |
+| cestwopathhold: startup | 5 | 13.5 | 174 |
+| cestwopathhold: startup_slow | 5 | 7.8 | 100 |
+| cmfb: cm | 3 | 3.4 | 69 |
+| cmfb: fault cmfb_first_bank_phase | 1 | 0.0 | 2 |
+| ota: ota_loop | 3 | 0.6 | 14 |
+| sampler: match | 3 | 0.0 | 1 |
+| all | 78 | 266.1 | |
 
-## 3 Set-up and use
+## 3 Drawn cells
+
+The four cells of the signal path are drawn, each by one KLayout script under `layout/`, and
+each has a configuration of kind analog that checks DRC, LVS and its extraction and holds one
+row on the cell alone at tt, ss_hot and ff_cold. The figures come from the same run.
+
+| Cell      | Area (um^2) | Wiring (fF) | Row and limit (the project's own)              | tt     | ss_hot | ff_cold |
+|-----------|-------------|-------------|------------------------------------------------|--------|--------|---------|
+| sampler   | 18433       | 842         | path gain mismatch, at most 0.01 %             | 1.2e-5 | 1.1e-5 | 1.3e-5  |
+| bootstrap | 1869        | 82          | on-resistance over 1.0 to 1.8 V, at most 300 Ohm | 72.1   | 129.0  | 50.1    |
+| ota       | 9432        | 630         | hold-loop phase margin, at least 60 deg         | 73.5   | 71.0   | 73.3    |
+| cmfb      | 1675        | 138         | output common-mode error, at most 25 mV         | 9.0    | 8.1    | 10.1    |
+
+The sampler holds its sixteen unit capacitors in a common-centroid 4 x 4 array inside a ring of
+dummy units, with the two paths' switches mirrored. The OTA's input pair and loads are
+interleaved ABBA with dummies. The bootstrap sits in two isolated p-wells inside a vss guard
+ring, and the CMFB's two banks are mirrored. signoff's LVS refuses the kit's isolation box in the
+bootstrap's schematic, so that item stands on `signoff/pending` as a fault of the tool, and a
+stand-in configuration whose schematic leaves out the two box lines matches the rest of the
+cell (section 4). The drawn core is shown below (`doc/layout_core.png`, each cell to its own
+scale).
+
+![Drawn cells](doc/layout_core.png)
+
+## 4 Set-up and use
 
 Two commands set up and run everything on a fresh machine of this kind. The first runs the
 main job, a fast-mode spectrum at the typical corner, and writes its plot to
 `build/spectrum_fast_tt.png`. The second runs the tests: pytest on the measurement code, then
-the whole sign-off run, then the list of open items.
+the whole sign-off run of every configuration, then the list of open items.
 
 ```
 make spectrum
@@ -135,24 +181,47 @@ make test
 
 The project needs these tools.
 
-| Tool      | Use                                                                             |
-|-----------|---------------------------------------------------------------------------------|
-| signoff   | the project's sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means that everything that failed is on `signoff/pending`) |
-| ngspice   | every bench, with the kit's OSDI models                                         |
+| Tool       | Use                                                                            |
+|------------|--------------------------------------------------------------------------------|
+| signoff    | the project's sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means that everything that failed is on `signoff/pending`) |
+| ngspice    | every bench, with the kit's OSDI models                                        |
+| KLayout    | the layout scripts under `layout/`, with the kit's PCells                      |
 | IHP SG13G2 | the process kit under `$PDK_ROOT`                                              |
-| Python 3  | measurement, bench generation and plots, with numpy, matplotlib and pytest (`requirements.txt`) |
-| make      | the two commands above                                                          |
+| Python 3   | measurement, bench generation, finger merge and plots, with numpy, matplotlib and pytest (`requirements.txt`) |
+| make       | the two commands above                                                         |
 
-`signoff/cestwopathhold.toml` is the configuration. It includes the locked limits in
-`signoff/cestwopathhold.limits.toml`, lists the six leaf cells with their schematics, and runs
-the benches of `bench/` at five corners. `signoff/pending` lists every row that is not met and
-every part that is not built yet.
+The configurations under `signoff/` are run in turn by `make test`.
 
-Every transient bench ramps vdd from zero in 100 ns and needs no operating point. The loop and
-noise benches freeze the clock in a hold for 200 ns and pin the held capacitors and the phase
-nets through a source and a 1 GH inductor before their small-signal analyses, which is the
-frozen-hold fixture of the design review.
+| Configuration      | Kind   | Judges                                                                   |
+|--------------------|--------|--------------------------------------------------------------------------|
+| cestwopathhold     | models | the locked rows of `signoff/cestwopathhold.limits.toml` and the project's own rows, on the whole circuit at five corners, with a planted circuit fault |
+| sampler            | analog | DRC, LVS, extraction and the path gain mismatch from the extracted capacitors |
+| bootstrap          | analog | DRC, LVS, extraction and the switch's on-resistance over the input range |
+| ota                | analog | DRC, LVS, extraction and the hold-loop phase margin of the OTA alone      |
+| cmfb               | analog | DRC, LVS, extraction and the output common-mode error, with a planted layout fault |
+
+A drawn cell is one KLayout script under `layout/` that places the kit's PCells, and
+`make layout` writes its GDS into `build/gds/`. Magic writes every finger of a drawn transistor
+as a device of its own, so the whole-circuit benches simulate `build/merged/CELL.spice`, which
+`scripts/merge_fingers.py` makes from signoff's extraction by joining the fingers of each
+schematic instance back into one device; every extracted capacitance and every separate
+instance that the schematic draws for its mismatch is kept. signoff's LVS does not accept the
+kit's isolation box in the bootstrap's schematic, so `make` also writes a stand-in configuration,
+`build/standin/bootstrap.toml`, whose schematic leaves out the two box lines, and `make test`
+runs it, so that Magic and netgen still match the rest of the drawn bootstrap in every run; the
+merged netlist gets the box lines back with their junctions.
+
+Every transient bench ramps vdd from zero and needs no operating point. The loop and noise
+benches freeze the clock in a hold for 200 ns and pin the held capacitors, the phase nets and
+the inner nodes of the bootstrap's clamp stack through a source and a 1 TH inductor before their
+small-signal analyses, and both check the operating points of the plain, ac and noise analyses
+against the settled hold.
 
 The files `bench/probes.inc`, `bench/hold.inc`, `bench/hold_control.inc` and
 `bench/loop_top.inc` are generated by `scripts/benchgen.py` from the cell netlists and must be
 regenerated (`make generated`) after a cell changes; a test fails when they are stale.
+`doc/layout_core.png` is drawn by `make pictures` (`scripts/layout_png.py` and
+`scripts/plot.py`), and `doc/spectrum_fast_tt.png` by `scripts/plot.py spectrum` from a run's
+tt record, as `make spectrum` draws `build/spectrum_fast_tt.png`. `make crossed` runs each
+block's shortest bench at the crossed corners of `corners/crossed.toml`, a design check outside
+sign-off.
