@@ -328,16 +328,21 @@ def junctions(cells, top, instances, prefix="xdut"):
     return found
 
 
-def forward_bias(vectors, junctions, start):
-    """Largest forward voltage across any junction after start, and the junction that sees it."""
-    time = vector(vectors, "time")
-    keep = time >= start
+def windowed(vectors, start):
+    """A reader of node voltages after start, ground included, for a record that reaches past start."""
+    keep = vector(vectors, "time") >= start
     if np.count_nonzero(keep) < 2:
         raise MeasureError("the record ends before the window")
 
     def wave(node):
         return np.zeros(np.count_nonzero(keep)) if node == "0" else vector(vectors, f"v({node})")[keep]
 
+    return wave
+
+
+def forward_bias(vectors, junctions, start):
+    """Largest forward voltage across any junction after start, and the junction that sees it."""
+    wave = windowed(vectors, start)
     worst, where = -np.inf, ""
     for name, anode, cathode in junctions:
         value = float(np.max(wave(anode) - wave(cathode)))
@@ -356,14 +361,7 @@ def peak_current(time, source, pin, resistance, start):
 
 def stress(vectors, devices, start, pairs=("gs", "gd", "ds", "gb", "sb", "db")):
     """Largest voltage between two terminals of any device after start, and the device and pair that see it."""
-    time = vector(vectors, "time")
-    keep = time >= start
-    if np.count_nonzero(keep) < 2:
-        raise MeasureError("the record ends before the stress window")
-
-    def wave(node):
-        return np.zeros(np.count_nonzero(keep)) if node == "0" else vector(vectors, f"v({node})")[keep]
-
+    wave = windowed(vectors, start)
     worst, where = 0.0, ""
     for device, nodes in devices:
         terminal = dict(zip("dgsb", map(wave, nodes)))

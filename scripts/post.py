@@ -60,9 +60,8 @@ def common_figures(records, start=STRESS_START):
     """clk_duty_pct of the first record; over every record after the first 200 ns, stress_v over every pair
     of terminals and gds_stress_v over gate, drain and source alone; after start, forward_v over every
     junction and input_peak_ma, the largest current into either input pin through its 1 kOhm source."""
-    cells = netlists()
-    devices = measure.device_terminals(cells, "cestwopathhold", STRESSED)
-    junctions = measure.junctions(cells, "cestwopathhold", STRESSED)
+    devices = stress_devices()
+    junctions = measure.junctions(netlists(), "cestwopathhold", STRESSED)
     worst = {"stress_v": (0.0, ""), "gds_stress_v": (0.0, ""), "forward_v": (-np.inf, ""),
              "input_peak_ma": (0.0, "")}
 
