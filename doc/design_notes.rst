@@ -294,8 +294,12 @@ repository (a 1 us run at a constant or sinusoidal full-scale input, or a
    longer. The whole-circuit benches now simulate the extraction with the
    fingers of each schematic instance merged back into one device
    (`scripts/merge_fingers.py`), which keeps every extracted capacitance and
-   each separate instance that the schematic draws for its mismatch. KLU cut
-   a function run by 5 % only and was not adopted.
+   each separate instance that the schematic draws for its mismatch. A first
+   version merged every parallel finger on the same nets, which folded the
+   sampler's four separate top-plate and summing-node instances back into
+   one device each and with them the mismatch draws that note 5.7 relies on;
+   the merge now stops at the schematic's count of instances. KLU cut a
+   function run by 5 % only and was not adopted.
 
 5.11 Frozen-hold operating point with the drawn sampler
    With the sampler's extraction in place of its schematic, the loop
@@ -531,3 +535,40 @@ is large against the project's +/-2 ps but small against the skew itself.
 The whole run still takes 266 CPU minutes and 38 minutes of wall time on 8
 cores, of which the 25 fast spectra take 154 minutes. The item stands on the
 pending list with that figure.
+
+8 Layout
+========
+
+The drawn cells met these faults on their way to a clean DRC and LVS run in
+the kit's deck and signoff's Magic and netgen.
+
+8.1 Latch-up distance in the OTA
+   With taps only at the cell's edge, PMOS and NMOS fingers lay more than
+   20 um from a tap (LU.a, LU.b). A ptap strip now runs between the input
+   pair and the NMOS cascodes, and an ntap strip along the bottom of the
+   n-well.
+
+8.2 Tap strips that overlap
+   Where the OTA's side ntap strips crossed the horizontal strip, the two
+   PCells' contacts collided (Cnt.b), and pulling the side strips back
+   0.3 um left the ptap implants too close (pSD.b). The side strips stop
+   short and are joined on Metal1, with a pSD patch over each joint.
+
+8.3 Dummy gates on the bias lines
+   Stretching every gate line of an OTA row to one length joined the dummy
+   gates to them, which shorted vcmfb to vdd and vbn to vss in LVS. The dummy
+   gates are now left out of the stretch.
+
+8.4 N-well margin inside the thick-oxide marker
+   The ntap1 PCell draws its n-well 0.24 um beyond its active, and the
+   isolbox PCell puts its n+ ring 0.24 um inside its n-well, while the deck
+   wants 0.62 um inside ThickGateOx (NW.e1). The CMFB and OTA draw their
+   n-well 0.62 um past the tap, and the bootstrap leaves the oxide marker
+   out over each box's ring.
+
+8.5 Isolation box in LVS
+   signoff's LVS refuses the isolbox lines of the bootstrap's schematic, and
+   Magic extracts no device for the box. The stand-in configuration and the
+   merged netlist of the README (section 4) carry the check and the
+   junctions; the item stands on the pending list as a fault of the tool.
+
