@@ -21,7 +21,11 @@ SOURCE_OHM = 1000.0
 
 def deck_parameters(folder):
     """Timing values that the deck wrote beside its record, one 'name value' a line."""
-    path = folder / "post.txt"
+    return written_values(Path(folder) / "post.txt")
+
+
+def written_values(path):
+    path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: the deck wrote no timing values")
     found = {}
