@@ -2,17 +2,19 @@
 # Makefile   Main job, tests and sign-off of cestwopathhold
 # ==============================================================================
 
-PYTHON  ?= python3
-KLAYOUT ?= klayout
-CONFIG  := signoff/cestwopathhold.toml
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SIM     := build/signoff/cestwopathhold.sim.spectrum_fast/spec/spectrum_fast/tt
-DRAWN   := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
-MERGED  := $(patsubst layout/%.py,build/merged/%.spice,$(wildcard layout/*.py))
+PYTHON   ?= python3
+KLAYOUT  ?= klayout
+IVERILOG ?= iverilog
+VVP      ?= vvp
+CONFIG   := signoff/cestwopathhold.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIM      := build/signoff/cestwopathhold.sim.spectrum_fast/spec/spectrum_fast/tt
+DRAWN    := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
+MERGED   := $(patsubst layout/%.py,build/merged/%.spice,$(wildcard layout/*.py))
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all spectrum test pytest signoff generated layout extracted crossed pictures setup clean
+.PHONY: all spectrum test pytest model-test signoff generated layout extracted crossed pictures setup clean
 
 all: spectrum
 
@@ -82,10 +84,18 @@ spectrum: setup extracted
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: pytest signoff
+test: pytest model-test signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
+
+model-test:
+	mkdir -p build/model
+	$(IVERILOG) -g2012 -o build/model/testbench.vvp model/cestwopathhold_model_tb.sv model/cestwopathhold_model.sv
+	cd build/model && { $(VVP) -n testbench.vvp > testbench.log 2>&1; status=$$?; cat testbench.log; \
+	  [ $$status -eq 0 ] || { echo "vvp exited with status $$status" >&2; exit 1; }; \
+	  tail -n 1 testbench.log | grep -Eq '^model testbench: ([1-9][0-9]*) of \1 cases passed$$' \
+	    || { echo "the model testbench did not pass every case" >&2; exit 1; }; }
 
 signoff: setup layout extracted build/standin/bootstrap.toml
 	status=0; for config in $(CONFIGS) build/standin/bootstrap.toml; do \
