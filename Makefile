@@ -14,7 +14,8 @@ MERGED   := $(patsubst layout/%.py,build/merged/%.spice,$(wildcard layout/*.py))
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all spectrum test pytest model-test signoff generated layout extracted crossed pictures setup clean
+.PHONY: all spectrum test pytest model-test signoff generated layout extracted crossed pictures setup clean \
+        model-fits model-records
 
 all: spectrum
 
@@ -120,6 +121,29 @@ crossed: setup layout extracted
 	    --out build/crossed/$$config > build/crossed/$$config.log 2>&1; \
 	  tail -n 30 build/crossed/$$config.log; \
 	done
+
+# ------------------------------------------------------------------------------
+# Long model records, on fits at every corner in both modes
+# ------------------------------------------------------------------------------
+# A fit that fails is written into the results as a failed record, so the
+# records are made from whatever fits there are.
+
+CORNERS := tt,ss_hot,ss_cold,ff_cold,fs_hot
+
+model-fits: setup extracted
+	for mode in fast slow; do \
+	  mkdir -p build/model/fits/$$mode; \
+	  signoff sim corners/model.toml model_fit_$$mode --corner $(CORNERS) --samples 0 \
+	    --out build/model/fits/$$mode > build/model/fits/$$mode.log 2>&1 \
+	    || echo "model fits in $$mode mode: signoff sim failed, see build/model/fits/$$mode.log"; \
+	  tail -n 3 build/model/fits/$$mode.log; \
+	done
+
+model-records: model-fits
+	$(PYTHON) scripts/model_records.py build/model/fits doc/records
+	$(PYTHON) scripts/plot.py frequency doc/records doc/model_frequency.png
+	$(PYTHON) scripts/plot.py duty doc/records doc/model_duty.png
+	$(PYTHON) scripts/plot.py mismatch doc/records doc/model_mismatch.png
 
 clean:
 	rm -rf build

@@ -34,7 +34,7 @@ vhalfn common sign   SIN(0 {half} {fin})
 .csparam supply = {vdd}
 .csparam lead = {lead}
 .csparam tstop = {tstop}
-.tran 0.05n {tstop} 0 1n uic
+.tran 0.05n {tstop} 0 2n uic
 
 .control
 run

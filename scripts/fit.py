@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# fit.py   Model parameters of both paths from a tone record
+# fit.py   Model parameters of both paths from a fit record
 # ==============================================================================
 
 import argparse
@@ -16,8 +16,9 @@ import measure  # noqa: E402
 import post  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-# Two tones give a condition number of 6 to 8. One tone gives thousands, because the previous
-# output is then nearly a mix of the present input and its slope.
+# Two tones, or one tone over a staircase of shuffled levels, give a condition number of 6 to 8.
+# One tone alone gives thousands, because the previous output is then nearly a mix of the present
+# input and its slope.
 MINIMUM_SAMPLES = 12        # held samples a path
 CONDITION_LIMIT = 100       # column-scaled design matrix
 
@@ -34,9 +35,10 @@ ENDS = {"a": 1, "b": -1}    # sense of the clock crossing that ends each path's 
 # Source and clock
 # ------------------------------------------------------------------------------
 
-def source(tones, at):
-    """The differential source and its slope at the given instants, from tones of (amplitude V, frequency Hz, phase rad)."""
-    value = np.zeros_like(at)
+def source(tones, at, steps=None):
+    """The differential source and its slope at the given instants, from tones of (amplitude V, frequency Hz,
+    phase rad) and, where given, a recorded staircase of (time, level) that is flat around every instant."""
+    value = np.zeros_like(at) if steps is None else np.interp(at, *steps)
     slope = np.zeros_like(at)
     for amplitude, frequency, phase in tones:
         angle = 2 * np.pi * frequency * at + phase
@@ -87,13 +89,13 @@ def within_model(residuals, what):
 # Fit of one path
 # ------------------------------------------------------------------------------
 
-def path_parameters(name, starts, ends, held, previous, early, tones, window):
+def path_parameters(name, starts, ends, held, previous, early, tones, window, steps=None):
     what = f"path {name.upper()}"
 
     # sampling instant
     shift = 0.0
     for _ in range(SHIFT_STEPS):
-        value, slope = source(tones, starts + shift)
+        value, slope = source(tones, starts + shift, steps)
         cubed = value ** 3
         coefficients, residuals = least_squares([np.ones_like(value), value, slope, cubed, previous], held, what)
         if abs(coefficients[1]) < SMALLEST_GAIN:
@@ -125,12 +127,13 @@ def path_parameters(name, starts, ends, held, previous, early, tones, window):
 # Fit of both paths
 # ------------------------------------------------------------------------------
 
-def fit(time, clock, output, tones, lead, window):
+def fit(time, clock, output, tones, lead, window, staircase=None):
     """Model parameters of paths A and B, {"a": {...}, "b": {...}} in the model's units, from a record of
-    the circuit driven by known tones.
+    the circuit driven by known tones over an optional staircase.
 
-    The tones are (amplitude V, frequency Hz, phase rad) of the differential source. Held samples end at
-    the clock crossings from lead on, and the droop is read over window before each crossing.
+    The tones are (amplitude V, frequency Hz, phase rad) of the differential source, and the staircase is
+    the recorded differential level on the same time base, flat at every sampling instant. Held samples
+    end at the clock crossings from lead on, and the droop is read over window before each crossing.
     """
     time, clock, output = (np.asarray(wave, dtype=float) for wave in (time, clock, output))
     tones = np.asarray(tones, dtype=float).reshape(-1, 3)
@@ -142,6 +145,12 @@ def fit(time, clock, output, tones, lead, window):
         raise MeasureError("time does not rise")
     if tones.size == 0:
         raise MeasureError("no tone is given")
+    steps = None
+    if staircase is not None:
+        staircase = np.asarray(staircase, dtype=float)
+        if staircase.shape != time.shape or not np.all(np.isfinite(staircase)):
+            raise MeasureError("the staircase is not a finite record on the time base of the output")
+        steps = (time, staircase)
 
     times, senses, period = hold_ends(time, clock)
     gaps = np.diff(times)
@@ -159,7 +168,7 @@ def fit(time, clock, output, tones, lead, window):
             raise MeasureError(f"path {name.upper()} has {index.size} held samples after the lead, "
                                f"fewer than {MINIMUM_SAMPLES}")
         found[name] = path_parameters(name, times[index - 1], times[index], values[index], values[index - 1],
-                                      early[index], tones, window)
+                                      early[index], tones, window, steps)
     return found
 
 
@@ -190,8 +199,9 @@ def fit_record(record, values, destination, corner, sample=None):
     time = measure.vector(vectors, "time")
     clock = measure.vector(vectors, "v(clk)")
     output = measure.vector(vectors, "v(voutp)") - measure.vector(vectors, "v(voutn)")
+    staircase = measure.vector(vectors, "v(stair)") if "v(stair)" in vectors else None
     found = fit(time, clock, output, written_tones(parameters), post.parameter(parameters, "lead"),
-                post.parameter(parameters, "window"))
+                post.parameter(parameters, "window"), staircase)
     _, _, period = hold_ends(time, clock)
     saved = {"corner": corner, "sample": sample, "period": period} | found
     Path(destination).write_text(json.dumps(saved, indent=2) + "\n")
@@ -211,8 +221,8 @@ def printed(found):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="fit.py", description="Model parameters of both paths from a tone record")
-    parser.add_argument("record", help="ngspice raw file with time, v(clk), v(voutp) and v(voutn)")
+    parser = argparse.ArgumentParser(prog="fit.py", description="Model parameters of both paths from a fit record")
+    parser.add_argument("record", help="ngspice raw file with time, v(clk), v(voutp), v(voutn) and optionally v(stair)")
     parser.add_argument("values", help="the deck's 'name value' file (lead, window, toneN_...)")
     parser.add_argument("destination", help="JSON file to write")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))

@@ -26,7 +26,6 @@ FIELDS = ("gain", "offset", "shift", "cubic", "residue", "droop")
 PATHS = ("a", "b")
 PERIOD = {"fast": 50e-9, "slow": 400e-9}      # s
 AMPLITUDE = 0.8 * 10 ** (-1 / 20)             # V, -1 dBFS
-TIMEOUT = 600                                 # s, one compile or run
 
 
 # ------------------------------------------------------------------------------
@@ -40,11 +39,9 @@ def tool(name):
     return found
 
 
+# The record bench bounds its own run by a count of clock periods, so no time-out is set here.
 def run(command, **options):
-    try:
-        done = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT, **options)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"{Path(command[0]).name} ran for more than {TIMEOUT} s") from None
+    done = subprocess.run(command, capture_output=True, text=True, **options)
     return done, (done.stdout + done.stderr).strip()[-2000:]
 
 
