@@ -437,7 +437,8 @@ and none of them became a row of its own.
 
 The first cut's whole run took 270.7 CPU minutes, over the 200 that a
 two-core machine could finish within the CI limit. Three attempts were made
-on the bench side, and each is kept.
+on the bench side in the second cut and a fourth when the model bench was
+added, and each is kept.
 
 a. Shorter records: the function lead-in from 19.5 to 9.5 clock periods,
    the fast-spectrum lead-in from 1.5 us to 0.4 us, the clocked lead-in
@@ -450,6 +451,11 @@ b. reltol 3e-4 (from 1e-4) and trtol 10 (from 7). In the fast spectrum at
    tt, reltol 3e-4 with a 0.75 us lead-in cut a run from 559 s to 327 s, and
    trtol 10 took it to 298 s.
 c. The drawn cells simulated with their fingers merged (note 5.10).
+
+d. A maximum step of 2 ns, from 1 ns, in the fast spectrum and in the model
+   bench's records. At tt the fast spectrum went from 393 s to 346 s of CPU
+   time (`signoff sim` of that bench alone), SFDR from 82.77 to 82.61 dB and
+   the image from -79.66 to -79.38 dBc. The slow spectrum already used 2 ns.
 
 A maximum step of 4 ns in the slow spectrum cut 14 % more, but the run at
 ff_cold then stopped at the isolation box's diode, so the step stays at
@@ -572,3 +578,57 @@ the kit's deck and signoff's Magic and netgen.
    merged netlist of the README (section 4) carry the check and the
    junctions; the item stands on the pending list as a fault of the tool.
 
+
+9 Model and its fits
+====================
+
+The model's parameters are fitted by the model bench from a record of the
+whole circuit in the same ngspice session as the transistor spectrum it is
+compared with. The figures below are from `signoff sim` of that bench, or of
+a fit-only copy of it, at tt on the extracted core, unless a note says
+otherwise.
+
+9.1 Two-tone fit traded gain against the cubic term
+   The first fit record drove two tones of 0.35 V at 3 fs/32 and 7 fs/32.
+   The fit gave gains of 0.99928 and 1.00034 and cubic terms of +0.0018 and
+   -0.0018 1/V^2 in paths A and B, and the model equations, evaluated in
+   Python on those parameters, gave an SFDR of 72.7 dB against the
+   transistors' 82.8 dB. The input network (1 kOhm source, switch and
+   sampling capacitor) loses gain with frequency, which the model has no
+   term for, and a misfit of about 150 uV rms went into the cubic term with
+   opposite signs in the two paths. The fit record is now a staircase of 40
+   shuffled levels of up to +/-0.5 V, one for each held sample, under the
+   spectrum tone itself at 0.25 V. Gain, cubic term and residue then come
+   from settled levels, and the sampling instant from the tone's slope at
+   the record's own frequency. With it the model gives an SFDR of 82.85 dB
+   against the transistors' 82.60 dB in the same session.
+
+9.2 Misfit left by the staircase fit
+   The staircase fit leaves 95 uV rms (269 uV at most) between the held
+   samples and the model. Steps of up to 1 V between successive levels
+   partly slew the OTA, so the error left at the end of a hold is not
+   proportional to the step, as the model's residue term assumes. The fit
+   accepts a misfit of up to 1.6 mV (0.1 % of full scale), and the
+   model's spectrum is judged against the transistors' in the same session
+   rather than against the misfit.
+
+9.3 Residue and sampling instant move together
+   At tt the fit puts path B's sampling instant 19.3 ps before path A's,
+   against the 7.1 ps that the function bench reads from the early phases,
+   and gives residues of 9.4e-4 and 2.9e-4. A residue acts on a tone like a
+   delay of about the residue times half a clock period, so the two
+   parameters share the image between them. The model's image was -77.4 dBc
+   against the transistors' -80.0 dBc, both below -70 dBc, so the gap row
+   reads 0.
+
+9.4 Seconds in the model runner
+   The first runner stopped Icarus after 600 s. The record testbench already
+   stops itself after a count of clock periods, so the runner has no time
+   limit of its own.
+
+9.5 Planted fault in the clock generator
+   With path B's early-phase pull-down at 0.5 um, the model bench fitted
+   path B's instant 599 ps late and its gain 2.2 % low, and gave a model
+   image of -35.75 dBc against the transistors' -35.81 dBc (a patched copy
+   of the project, `signoff sim` of the model bench at tt with a 1 ns step).
+   The row model_image_typical then fails, as the fault entry expects.

@@ -62,7 +62,7 @@ def logged(folder, figure):
     bench, name = figure.split(".", 1)
     found = []
     for point in sorted((folder / "spec" / bench).glob("*")):
-        for log in ("run.log", "post.log"):
+        for log in ("run.log", "post.log", "command.log"):
             path = point / log
             text = path.read_text(errors="replace") if path.is_file() else ""
             if re.search(r"(?m)^(Error|ERROR)\b", text):
@@ -106,7 +106,7 @@ def cpu_table(folder):
     """Seconds from each ngspice run's start to its last log, summed over the corners and samples of each bench
     of every configuration of the run, planted faults included."""
     seconds, counts, longest = defaultdict(float), defaultdict(int), defaultdict(float)
-    for start in sorted(folder.parent.glob("*/**/run.log.cmd")):
+    for start in sorted(folder.parent.glob("*/**/*.log.cmd")):
         parts = start.relative_to(folder.parent).parts
         if ".extract." in parts[0] or ".sim." in parts[0]:
             continue
@@ -137,11 +137,81 @@ def transfer_table(folder):
     return "\n".join(lines)
 
 
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+
+# label, unit, figure, runs (nominal corners or mismatch samples)
+CHARACTERISTICS = (
+    ("Held error, nine levels over +/-0.8 V", "%", "function.held_error_pct", "nominal"),
+    ("Gain error before trim", "%", "function.gain_error_pct", "nominal"),
+    ("Offset before trim", "mV", "function.offset_mv", "nominal"),
+    ("Path skew, B less A less T/2", "ps", "function.path_skew_ps", "nominal"),
+    ("Fast SFDR, image bin left out", "dBc", "spectrum_fast.sfdr_db", "nominal"),
+    ("Fast SFDR, every spur counted", "dBc", "spectrum_fast.sfdr_all_db", "nominal"),
+    ("Fast image, no mismatch", "dBc", "spectrum_fast.image_dbc", "nominal"),
+    ("Fast image, four mismatch samples", "dBc", "spectrum_fast.image_dbc", "samples"),
+    ("Fast SNDR", "dB", "spectrum_fast.sndr_db", "nominal"),
+    ("Slow SFDR, image bin left out", "dBc", "spectrum_slow.sfdr_db", "nominal"),
+    ("Slow SFDR, every spur counted", "dBc", "spectrum_slow.sfdr_all_db", "nominal"),
+    ("Slow image, no mismatch", "dBc", "spectrum_slow.image_dbc", "nominal"),
+    ("Slow SNDR", "dB", "spectrum_slow.sndr_db", "nominal"),
+    ("Fast settling error at the end of hold", "%", "settling.error_pct", "nominal"),
+    ("Full-scale error after a step", "%", "settling.full_scale_error_pct", "nominal"),
+    ("Input-referred noise, fast, estimate", "uV rms", "noise.input_noise_uv", "nominal"),
+    ("Hold-loop phase margin, fast", "deg", "loop.pm_fast_deg", "nominal"),
+    ("Hold-loop phase margin, slow", "deg", "loop.pm_slow_deg", "nominal"),
+    ("Power, fast mode", "mW", "spectrum_fast.power_mw", "nominal"),
+    ("Power, slow mode", "mW", "spectrum_slow.power_mw", "nominal"),
+    ("Start-up to settled output, fast", "us", "startup.settle_us", "nominal"),
+    ("Start-up to settled output, slow", "us", "startup_slow.settle_us", "nominal"),
+    ("Model image, tt, three mismatch samples", "dBc", "model.model_image_dbc", "samples"),
+    ("Transistor image beside the model, tt", "dBc", "model.transistor_image_dbc", "samples"),
+    ("Model SFDR, tt, three mismatch samples", "dBc", "model.model_sfdr_db", "samples"),
+)
+
+
+def figure_values(folder, figure, runs):
+    """(where, value) of a figure over the nominal corners or over the mismatch samples; an SFDR with every
+    spur counted is the lower of the SFDR and the image rejection of the same run."""
+    if figure.endswith(".sfdr_all_db"):
+        bench = figure.split(".")[0]
+        images = dict((where, value) for where, value, _ in logged(folder, f"{bench}.image_dbc"))
+        found = [(where, min(value, -images[where])) for where, value, _ in logged(folder, f"{bench}.sfdr_db")
+                 if where in images]
+    else:
+        found = [(where, value) for where, value, _ in logged(folder, figure)]
+    names = {corner["name"] for corner in corners()}
+    if runs == "nominal":
+        return [(where, value) for where, value in found if where in names]
+    return [(where, value) for where, value in found if " sample " in where]
+
+
+def characteristics_table(folder):
+    """Minimum, typical and maximum of each figure, as an RST list-table for the datasheet."""
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Parameter", "     - Unit", "     - Min", "     - Typ", "     - Max", "     - Runs"]
+    for label, unit, figure, runs in CHARACTERISTICS:
+        found = figure_values(folder, figure, runs)
+        values = [value for _, value in found]
+        typical = [value for where, value in found if where == "tt"]
+        cells = ([f"{min(values):.4g}", f"{typical[0]:.4g}" if typical else "", f"{max(values):.4g}",
+                  f"{len(values)} {'corners' if runs == 'nominal' else 'samples'}"] if values
+                 else ["", "", "", "not run"])
+        lines += [f"   * - {label}", f"     - {unit}"] + [f"     - {cell}" for cell in cells]
+    return "\n".join(lines)
+
+
 def main(argv):
+    datasheet = len(argv) > 1 and argv[1] == "datasheet"
+    argv = [argv[0]] + argv[2:] if datasheet else argv
     folder = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "cestwopathhold"
     if not (folder / "spec" / "values.csv").is_file():
         print(f"results.py: {folder} holds no spec/values.csv of a run", file=sys.stderr)
         return 1
+    if datasheet:
+        print(characteristics_table(folder))
+        return 0
     print(results_table(folder))
     print()
     print(transfer_table(folder))

@@ -40,7 +40,7 @@ def differential(tones, at):
     return sum(amplitude * np.sin(2 * np.pi * frequency * at + phase) for amplitude, frequency, phase in tones)
 
 
-def record(paths, tones, mode=FAST, periods=22, settling=False, duty_shift=0.4e-9):
+def record(paths, tones, mode=FAST, periods=22, settling=False, duty_shift=0.4e-9, steps=None):
     """Time, clock and differential output of the model with the given paths (a, b).
 
     The clock rises at a quarter period plus half an edge, so a fast record holds periods - 2 samples
@@ -65,7 +65,7 @@ def record(paths, tones, mode=FAST, periods=22, settling=False, duty_shift=0.4e-
     for index in range(1, ends.size):
         path = paths[0] if senses[index] > 0 else paths[1]
         instant = ends[index - 1] + path["shift"]
-        value = differential(tones, instant)
+        value = differential(tones, instant) + (0.0 if steps is None else np.interp(instant, *steps))
         target = path["offset"] + path["gain"] * (value + path["cubic"] * value ** 3)
         hold = ends[index] - instant
         held = target * (1 - path["droop"] * hold) + path["residue"] * (previous - target)
@@ -154,6 +154,44 @@ def test_source_filter_stays_within_the_residual_limit():
     for name, path in zip("ab", (FIRST, SECOND)):
         assert found[name]["shift"] == pytest.approx(path["shift"] - constant, abs=100e-12)
         assert found[name]["gain"] == pytest.approx(path["gain"], abs=1e-3)
+
+
+def staircase(mode, periods=22, seed=3):
+    """Corner times and values of shuffled levels of +/-0.5 V, each reached by a 1 ns ramp that starts
+    6 ns after a clock crossing."""
+    period, _, edge, _ = mode
+    crossings = period / 4 + edge / 2 + period / 2 * np.arange(2 * periods)
+    levels = np.random.default_rng(seed).permutation(np.linspace(-0.5, 0.5, crossings.size))
+    before = np.concatenate([[0.0], levels[:-1]])
+    times = np.column_stack([crossings + 6e-9, crossings + 7e-9]).ravel()
+    values = np.column_stack([before, levels]).ravel()
+    return np.concatenate([[0.0], times]), np.concatenate([[0.0], values])
+
+
+@pytest.mark.parametrize("paths", [(FIRST, SECOND), (SECOND, FIRST)], ids=["first_second", "second_first"])
+@pytest.mark.parametrize("mode", [FAST, SLOW], ids=["fast", "slow"])
+def test_known_parameters_from_a_staircase_and_one_tone(paths, mode):
+    tones = [(0.25, 15 * 2 / (128 * mode[0]), 0.0)]
+    steps = staircase(mode)
+    time, clock, output = record(paths, tones, mode, steps=steps)
+    found = fit.fit(time, clock, output, tones, 100e-9, mode[3], np.interp(time, *steps))
+    assert_parameters(found, paths)
+
+
+def test_one_tone_without_the_staircase_fails():
+    tones = [(0.25, 15 * 2 / (128 * FAST[0]), 0.0)]
+    steps = staircase(FAST)
+    time, clock, output = record((FIRST, SECOND), tones, steps=steps)
+    with pytest.raises(MeasureError):
+        fit.fit(time, clock, output, tones, 100e-9, FAST[3])
+
+
+def test_staircase_of_another_length_fails():
+    tones = [(0.25, 15 * 2 / (128 * FAST[0]), 0.0)]
+    steps = staircase(FAST)
+    time, clock, output = record((FIRST, SECOND), tones, steps=steps)
+    with pytest.raises(MeasureError):
+        fit.fit(time, clock, output, tones, 100e-9, FAST[3], np.interp(time, *steps)[:-1])
 
 
 # ------------------------------------------------------------------------------
