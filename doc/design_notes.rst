@@ -575,7 +575,7 @@ the kit's deck and signoff's Magic and netgen.
 8.5 Isolation box in LVS
    signoff's LVS refuses the isolbox lines of the bootstrap's schematic, and
    Magic extracts no device for the box. The stand-in configuration and the
-   merged netlist of the README (section 4) carry the check and the
+   merged netlist of the README (section 5) carry the check and the
    junctions; the item stands on the pending list as a fault of the tool.
 
 

@@ -162,17 +162,48 @@ interleaved ABBA with dummies. The bootstrap sits in two isolated p-wells inside
 ring, and the CMFB's two banks are mirrored. signoff's LVS refuses the kit's isolation box in the
 bootstrap's schematic, so that item stands on `signoff/pending` as a fault of the tool, and a
 stand-in configuration whose schematic leaves out the two box lines matches the rest of the
-cell (section 4). The drawn core is shown below (`doc/layout_core.png`, each cell to its own
+cell (section 5). The drawn core is shown below (`doc/layout_core.png`, each cell to its own
 scale).
 
 ![Drawn cells](doc/layout_core.png)
 
-## 4 Set-up and use
+## 4 Model
+
+`model/cestwopathhold_model.sv` is a real-number SystemVerilog model of both paths. For each
+mode and path it holds a gain, an offset, a sampling instant after its clock edge, a static
+third-order term, the share of the previous output left at the end of the hold (the shared
+OTA's residue) and a droop rate over the hold window. A held sample is
+
+```
+target = offset + gain * (x + cubic * x^3),   x = vin(clock edge + shift)
+vout   = target * (1 - droop * hold) + residue * (previous vout - target)
+```
+
+The model bench (`scripts/model_bench.py`, a command bench of the main configuration) runs one
+ngspice session per mismatch sample at tt. Its first record drives a staircase of 40 shuffled
+levels under a 0.25 V tone at 15 fs/128, and `scripts/fit.py` fits each path's parameters from
+it by least squares. The session then runs the transistor spectrum record at -1 dBFS, so both
+records see the same mismatch draws, and `scripts/model.py` runs the model in Icarus Verilog on
+the fitted parameters for the same tone. The bench prints model_image_dbc,
+transistor_image_dbc and image_gap_db, with the fitted parameters.
+
+`make model-test` runs the model's self-checking testbench, whose fifteen cases have answers
+known in closed form (image of a skew and of a gain mismatch in both path orders, HD3 of the
+cubic term, residue, droop and offset); it fails on any unknown output or short record, and
+`make test` runs it. `make model-records` fits both modes at every corner
+(`corners/model.toml`) and writes the long model records into `doc/records/`: 4096-point
+spectra over input frequency, and the image against clock duty error and against path gain
+mismatch, with the error at which the image reaches -50 and -60 dBc. A failed fit or record
+is written there as a failed row. `scripts/plot.py` draws the datasheet's curves from those
+files.
+
+## 5 Set-up and use
 
 Two commands set up and run everything on a fresh machine of this kind. The first runs the
 main job, a fast-mode spectrum at the typical corner, and writes its plot to
-`build/spectrum_fast_tt.png`. The second runs the tests: pytest on the measurement code, then
-the whole sign-off run of every configuration, then the list of open items.
+`build/spectrum_fast_tt.png`. The second runs the tests: pytest on the measurement, fit and
+model code, the model's testbench, then the whole sign-off run of every configuration, then the
+list of open items.
 
 ```
 make spectrum
@@ -187,7 +218,8 @@ The project needs these tools.
 | ngspice    | every bench, with the kit's OSDI models                                        |
 | KLayout    | the layout scripts under `layout/`, with the kit's PCells                      |
 | IHP SG13G2 | the process kit under `$PDK_ROOT`                                              |
-| Python 3   | measurement, bench generation, finger merge and plots, with numpy, matplotlib and pytest (`requirements.txt`) |
+| Python 3   | measurement, model fits, bench generation, finger merge and plots, with numpy, matplotlib and pytest (`requirements.txt`) |
+| Icarus Verilog | the model's testbench and records (`iverilog -g2012`, `vvp`)               |
 | make       | the two commands above                                                         |
 
 The configurations under `signoff/` are run in turn by `make test`.
