@@ -167,34 +167,144 @@ The figures are judged at five corners of process, supply and temperature.
      - 2.7
      - 125
 
-@@CHARACTERISTICS@@
+The characteristics below are the minimum, typical (tt) and maximum over
+the five corners, or over the fixed-seed mismatch samples where the last
+column says so. Every figure comes from the whole sign-off run named in
+@@RUN@@, simulated with the sampler, bootstrap, OTA and CMFB as extracted
+layout and the bias and clock generator as schematic, except the model rows,
+which come from the real-number model fitted in the same run. Transistor
+spectra are coherent 128-sample records at fin = 15 fs/128 and -1 dBFS.
+Noise is an estimate from .noise and kT/C at 125 C, because ngspice has no
+periodic noise analysis.
+
+@@CHARACTERISTICS_TABLE@@
 
 5 Gain error and offset before trim
 ===================================
 
-@@TRANSFER@@
+Gain error and offset are differential, referred to the input and read
+from a straight-line fit of nine held levels over +/-0.8 V, with no trim.
+They come from the function bench of the same run, at each corner without
+mismatch. An offset difference between the paths appears as a tone at fs/2
+and is not in this table.
+
+@@TRANSFER_TABLE@@
 
 6 Spectral performance
 ======================
 
-@@SPECTRAL@@
+SFDR is given in two ways. The specification's rows leave the image bin
+out, because the image is judged on its own; the figure with every spur
+counted is the lower of that SFDR and the image rejection. Both are in the
+table of section 4, for both modes, together with the image.
+
+The fast-mode spectrum at tt on the extracted core is shown below, from the
+tt record of the fast spectrum bench.
+
+.. image:: spectrum_fast_tt.png
+   :width: 600
+
+Over input frequency the model gives the following curves, from 4096-point
+records on the parameters fitted at each corner (`make model-records`, the
+fits made by that target on 2026-12-20 from the circuit of commit 79292bf,
+with the drawn cells extracted). The model has no frequency-dependent nonlinearity, so its
+SFDR with the image left out is flat over frequency. The image rises with
+frequency as the fitted sampling instants of the two paths differ.
+
+.. image:: model_frequency.png
+   :width: 700
+
+At bin 481 of 4096 (4.70 MHz in fast mode, 0.59 MHz in slow mode) the
+model's image lies between -81.5 dBc (ff_cold) and -71.5 dBc (ss_hot) in
+fast mode and between -79.0 dBc (tt) and -76.9 dBc (ff_cold) in slow mode.
+Near fs/2 in fast mode it reaches -57.8 dBc at tt, so the image rows, which
+the specification sets at 15 fs/128, do not hold over the whole band.
 
 7 Clock requirements and path matching
 ======================================
 
-@@CLOCK@@
+Path A samples at the falling edge of clk and path B at the rising edge,
+so a duty error moves one path's instant against the other's by the error
+times the clock period. The clock must meet the duty tolerance below. The
+tolerances are the duty error and the added gain mismatch at which the
+model's image reaches each level, on the tt fit in fast mode, read from
+`doc/records/duty_limits.csv` and `doc/records/mismatch_limits.csv`. A tolerance
+of 0 means that the fitted paths already reach that level without any
+added error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input frequency (MHz)
+     - Image (dBc)
+     - Duty error (% of the period)
+     - Added gain mismatch (%)
+   * - 4.70
+     - -50
+     - 0.42
+     - 0.61
+   * - 4.70
+     - -60
+     - 0.13
+     - 0.18
+   * - 19.68
+     - -50
+     - 0.064
+     - 0.50
+   * - 19.68
+     - -60
+     - 0
+     - 0
+
+.. image:: model_duty.png
+   :width: 500
+
+.. image:: model_mismatch.png
+   :width: 500
+
+The clock generator regenerates both phases from one receiver, so the clock
+needs CMOS levels and edges of about 0.4 ns, and its duty cycle, not its
+jitter, sets the image.
 
 8 Real-number model
 ===================
 
-@@MODEL@@
+The real-number model, model/cestwopathhold_model.sv, holds for each path
+and mode a gain, an offset, a sampling instant after its clock edge, a
+static third-order term, the residue of the previous output at the end of
+the hold and a droop rate. Its parameters are fitted in the model bench
+from a staircase of settled levels under a tone at 15 fs/128, in the same
+ngspice session as the transistor spectrum that it is compared with, so
+that both records see the same mismatch draws.
+
+The comparison is listed below for each run of the model bench in
+@@RUN@@. The image gap is read as 0 when both images lie below -70 dBc.
+
+@@MODEL_TABLE@@
+
+The model's SFDR follows the transistors' within 0.1 dB in every run,
+because the largest spurs with mismatch are the fs/2 tone of the paths'
+offset difference and the third harmonic, which the model carries. The
+fitted instants differ by more than the early phases do (the function
+bench's path skew), because the residue and the instant share the image
+between them.
 
 9 Layout
 ========
 
-@@LAYOUT@@
+The sampler, bootstrap, OTA and CMFB are drawn with the kit's PCells and
+checked by DRC and LVS in @@RUN@@. The bias and clock generator are not
+drawn.
+
+@@LAYOUT_TABLE@@
+
+.. image:: layout_core.png
+   :width: 700
 
 10 Rows not met
 ===============
 
-@@PENDING@@
+The following items are not met and stand on the pending list with their
+best figures.
+
+@@PENDING_TABLE@@

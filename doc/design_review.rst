@@ -408,3 +408,60 @@ CMFB.
      - minor
      - The cell's comments were corrected.
      - none needed.
+
+7 Findings of the model and its fits
+====================================
+
+The model and its fits met the following faults, each found in a run of the
+model bench at tt on the extracted core (`signoff sim` of that bench or of a
+fit-only copy of it). They change how the plan's model bench fits its
+parameters, not the circuit. No reviewer was asked to read these changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - M1
+     - A fit record of two tones (3 fs/32 and 7 fs/32) gave cubic terms of
+       +0.0018 and -0.0018 1/V^2 and gains 0.1 % apart in the two paths,
+       and a model SFDR of 72.7 dB against the transistors' 82.8 dB. The
+       input network's loss over frequency, which the model has no term
+       for, went into the cubic term.
+     - serious
+     - The fit record is a staircase of shuffled settled levels under one
+       tone at the spectrum's own frequency (design note 9.1). Model and
+       transistor SFDR now agree within 0.1 dB at tt and in the three
+       mismatch samples.
+     - model bench, model_sfdr_db beside transistor_sfdr_db in each run;
+       staircase cases of tests/test_fit.py.
+   * - M2
+     - The residue and the sampling instant share the image between them:
+       the fitted instants are 16 to 23 ps apart where the early phases are
+       7 ps apart, with residues of 9.4e-4 and 2.9e-4.
+     - moderate
+     - Accepted. The model's image lies within 0.4 dB of the transistors'
+       in two of the three mismatch samples and 2.0 dB above them without
+       mismatch; the third sample is 5.5 dB apart with both below
+       -75 dBc. The skew that the datasheet quotes is the function bench's,
+       not the fit's.
+     - model_image and model_image_typical rows.
+   * - M3
+     - The staircase fit leaves 95 uV rms of misfit, because large steps
+       partly slew the OTA and the residue term is linear.
+     - minor
+     - Accepted, with a misfit limit of 0.1 % of full scale in the fit
+       (design note 9.2).
+     - the fit's residual check in every model bench run.
+   * - M4
+     - The model bench adds four runs of about 7 CPU minutes at tt, and its
+       planted fault one more, to a whole run already over its CPU target.
+     - moderate
+     - The fast spectrum and the model bench's records take a 2 ns step
+       (design note 7, item d). The CI time stays on the pending list with
+       its figure.
+     - CPU table of the README.

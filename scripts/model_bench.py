@@ -66,7 +66,7 @@ def simulate(folder, records):
 def main(argv):
     parser = argparse.ArgumentParser(description="Fit the model and compare it with the transistor record")
     parser.add_argument("--mode", choices=sorted(PERIOD), default="fast")
-    parser.add_argument("--fit-only", action="store_true", help="fit the parameters and stop")
+    parser.add_argument("--fit-only", action="store_true", help="fit and run the model, without the transistor record")
     arguments = parser.parse_args(argv[1:])
 
     try:
@@ -85,28 +85,26 @@ def main(argv):
                                     environment("SIGNOFF_CORNER"), sample)
         print("\n".join(fit.printed(parameters)))
         print(f"shift_skew_ps = {1e12 * (parameters['b']['shift'] - parameters['a']['shift']):.6g}")
-        if arguments.fit_only:
-            return 0
 
-        # transistor record and model record of the same tone
-        samples, _ = post.spectrum_record(folder / "spectrum.raw")
-        transistor = measure.spectrum_figures(samples)
+        # model record of the spectrum tone, and the transistor record beside it
         fin = measure.SIGNAL_BIN * 2 / (measure.RECORD * period)
-        modelled = model.record(parameters, folder / "model", fin, mode=arguments.mode)
-        figures = measure.spectrum_figures(modelled)
+        modelled = measure.spectrum_figures(model.record(parameters, folder / "model", fin, mode=arguments.mode))
+        if not arguments.fit_only:
+            samples, _ = post.spectrum_record(folder / "spectrum.raw")
+            transistor = measure.spectrum_figures(samples)
     except MeasureError as error:
         print(f"model_bench.py: {error}", file=sys.stderr)
         return 1
 
-    both_low = transistor["image_dbc"] < FLOOR_DBC and figures["image_dbc"] < FLOOR_DBC
-    gap = 0.0 if both_low else abs(figures["image_dbc"] - transistor["image_dbc"])
-    print(f"model_image_dbc = {figures['image_dbc']:.6g}")
-    print(f"transistor_image_dbc = {transistor['image_dbc']:.6g}")
+    for name in ("image_dbc", "sfdr_db", "sndr_db"):
+        print(f"model_{name} = {modelled[name]:.6g}")
+    if arguments.fit_only:
+        return 0
+    both_low = transistor["image_dbc"] < FLOOR_DBC and modelled["image_dbc"] < FLOOR_DBC
+    gap = 0.0 if both_low else abs(modelled["image_dbc"] - transistor["image_dbc"])
+    for name in ("image_dbc", "sfdr_db", "sndr_db"):
+        print(f"transistor_{name} = {transistor[name]:.6g}")
     print(f"image_gap_db = {gap:.6g}")
-    print(f"model_sfdr_db = {figures['sfdr_db']:.6g}")
-    print(f"transistor_sfdr_db = {transistor['sfdr_db']:.6g}")
-    print(f"model_sndr_db = {figures['sndr_db']:.6g}")
-    print(f"transistor_sndr_db = {transistor['sndr_db']:.6g}")
     return 0
 
 

@@ -106,7 +106,8 @@ def cpu_table(folder):
     """Seconds from each ngspice run's start to its last log, summed over the corners and samples of each bench
     of every configuration of the run, planted faults included."""
     seconds, counts, longest = defaultdict(float), defaultdict(int), defaultdict(float)
-    for start in sorted(folder.parent.glob("*/**/*.log.cmd")):
+    starts = [path for name in ("run.log.cmd", "command.log.cmd") for path in folder.parent.glob(f"*/**/{name}")]
+    for start in sorted(starts):
         parts = start.relative_to(folder.parent).parts
         if ".extract." in parts[0] or ".sim." in parts[0]:
             continue
@@ -202,6 +203,36 @@ def characteristics_table(folder):
     return "\n".join(lines)
 
 
+def list_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines)
+
+
+def transfer_rst(folder):
+    """Gain error, offset and held error before trim at each corner, as an RST list-table."""
+    rows = []
+    for corner in corners():
+        row = [corner["name"]]
+        for name in ("gain_error_pct", "offset_mv", "held_error_pct"):
+            found = [value for where, value, _ in logged(folder, f"function.{name}") if where == corner["name"]]
+            row.append(f"{found[0]:.4g}" if found else "not run")
+        rows.append(row)
+    return list_table(["Corner", "Gain error (%)", "Offset (mV)", "Held error (%)"], rows)
+
+
+def model_rst(folder):
+    """Model against transistors in each run of the model bench, as an RST list-table."""
+    names = ("shift_skew_ps", "model_image_dbc", "transistor_image_dbc", "image_gap_db", "model_sfdr_db",
+             "transistor_sfdr_db")
+    values = {name: dict((where, value) for where, value, _ in logged(folder, f"model.{name}")) for name in names}
+    rows = [[where] + [f"{values[name].get(where, float('nan')):.4g}" for name in names]
+            for where in sorted(values["model_image_dbc"])]
+    return list_table(["Run", "Fitted skew (ps)", "Model image (dBc)", "Transistor image (dBc)", "Gap (dB)",
+                       "Model SFDR (dBc)", "Transistor SFDR (dBc)"], rows)
+
+
 def main(argv):
     datasheet = len(argv) > 1 and argv[1] == "datasheet"
     argv = [argv[0]] + argv[2:] if datasheet else argv
@@ -210,7 +241,9 @@ def main(argv):
         print(f"results.py: {folder} holds no spec/values.csv of a run", file=sys.stderr)
         return 1
     if datasheet:
-        print(characteristics_table(folder))
+        for table in (characteristics_table, transfer_rst, model_rst):
+            print(table(folder))
+            print()
         return 0
     print(results_table(folder))
     print()
