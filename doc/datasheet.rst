@@ -169,15 +169,172 @@ The figures are judged at five corners of process, supply and temperature.
 
 The characteristics below are the minimum, typical (tt) and maximum over
 the five corners, or over the fixed-seed mismatch samples where the last
-column says so. Every figure comes from the whole sign-off run named in
-@@RUN@@, simulated with the sampler, bootstrap, OTA and CMFB as extracted
+column says so. Every figure comes from the whole sign-off run that `.ci/run` made on a clean clone of commit 014ace1 on 2026-12-20, simulated with the sampler, bootstrap, OTA and CMFB as extracted
 layout and the bias and clock generator as schematic, except the model rows,
 which come from the real-number model fitted in the same run. Transistor
 spectra are coherent 128-sample records at fin = 15 fs/128 and -1 dBFS.
 Noise is an estimate from .noise and kT/C at 125 C, because ngspice has no
 periodic noise analysis.
 
-@@CHARACTERISTICS_TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Min
+     - Typ
+     - Max
+     - Runs
+   * - Held error, nine levels over +/-0.8 V
+     - %
+     - 0.01056
+     - 0.0156
+     - 0.02963
+     - 5 corners
+   * - Gain error before trim
+     - %
+     - -0.04538
+     - -0.02147
+     - -0.007844
+     - 5 corners
+   * - Offset before trim
+     - mV
+     - -0.02214
+     - -0.009193
+     - 0.007181
+     - 5 corners
+   * - Path skew, B less A less T/2
+     - ps
+     - -7.091
+     - -7.091
+     - 7.958
+     - 5 corners
+   * - Fast SFDR, image bin left out
+     - dBc
+     - 78.61
+     - 82.61
+     - 90.71
+     - 5 corners
+   * - Fast SFDR, every spur counted
+     - dBc
+     - 78.61
+     - 79.38
+     - 87.05
+     - 5 corners
+   * - Fast image, no mismatch
+     - dBc
+     - -103.9
+     - -79.38
+     - -79.27
+     - 5 corners
+   * - Fast image, four mismatch samples
+     - dBc
+     - -107.7
+     - 
+     - -72.39
+     - 20 samples
+   * - Fast SNDR
+     - dB
+     - 77.02
+     - 77.46
+     - 83.56
+     - 5 corners
+   * - Slow SFDR, image bin left out
+     - dBc
+     - 78.49
+     - 82.18
+     - 89.05
+     - 5 corners
+   * - Slow SFDR, every spur counted
+     - dBc
+     - 78.49
+     - 82.18
+     - 89.05
+     - 5 corners
+   * - Slow image, no mismatch
+     - dBc
+     - -103.7
+     - -103.7
+     - -91.49
+     - 5 corners
+   * - Slow SNDR
+     - dB
+     - 78.28
+     - 81.8
+     - 86.56
+     - 5 corners
+   * - Fast settling error at the end of hold
+     - %
+     - 0.0004813
+     - 0.002575
+     - 0.01628
+     - 5 corners
+   * - Full-scale error after a step
+     - %
+     - 0.08474
+     - 0.08474
+     - 0.09816
+     - 5 corners
+   * - Input-referred noise, fast, estimate
+     - uV rms
+     - 241.8
+     - 248.9
+     - 278.4
+     - 5 corners
+   * - Hold-loop phase margin, fast
+     - deg
+     - 71.06
+     - 75.62
+     - 76.04
+     - 5 corners
+   * - Hold-loop phase margin, slow
+     - deg
+     - 81.05
+     - 82.19
+     - 82.42
+     - 5 corners
+   * - Power, fast mode
+     - mW
+     - 1.713
+     - 2.349
+     - 2.747
+     - 5 corners
+   * - Power, slow mode
+     - mW
+     - 0.2873
+     - 0.4412
+     - 0.6309
+     - 5 corners
+   * - Start-up to settled output, fast
+     - us
+     - 0.01179
+     - 0.01225
+     - 0.01225
+     - 5 corners
+   * - Start-up to settled output, slow
+     - us
+     - 0.2002
+     - 1
+     - 1
+     - 5 corners
+   * - Model image, tt, three mismatch samples
+     - dBc
+     - -78.56
+     - 
+     - -75.43
+     - 3 samples
+   * - Transistor image beside the model, tt
+     - dBc
+     - -84.01
+     - 
+     - -75.78
+     - 3 samples
+   * - Model SFDR, tt, three mismatch samples
+     - dBc
+     - 65.17
+     - 
+     - 76.76
+     - 3 samples
 
 5 Gain error and offset before trim
 ===================================
@@ -188,7 +345,33 @@ They come from the function bench of the same run, at each corner without
 mismatch. An offset difference between the paths appears as a tone at fs/2
 and is not in this table.
 
-@@TRANSFER_TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain error (%)
+     - Offset (mV)
+     - Held error (%)
+   * - tt
+     - -0.02147
+     - -0.009193
+     - 0.0156
+   * - ss_hot
+     - -0.04538
+     - -0.01512
+     - 0.02963
+   * - ss_cold
+     - -0.007844
+     - -0.02214
+     - 0.01056
+   * - ff_cold
+     - -0.03773
+     - 0.007181
+     - 0.02305
+   * - fs_hot
+     - -0.03733
+     - -0.01702
+     - 0.02705
 
 6 Spectral performance
 ======================
@@ -277,10 +460,43 @@ from a staircase of settled levels under a tone at 15 fs/128, in the same
 ngspice session as the transistor spectrum that it is compared with, so
 that both records see the same mismatch draws.
 
-The comparison is listed below for each run of the model bench in
-@@RUN@@. The image gap is read as 0 when both images lie below -70 dBc.
+The comparison is listed below for each mismatch sample of the model bench
+in the whole sign-off run that `.ci/run` made on a clean clone of commit 014ace1 on 2026-12-20. The image gap is read as 0 when both images lie below
+-70 dBc. Without mismatch, the model's own image (the model_fit bench of the
+same run) is -77.55 dBc at tt, against -79.38 dBc in the transistors' fast
+spectrum.
 
-@@MODEL_TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Fitted skew (ps)
+     - Model image (dBc)
+     - Transistor image (dBc)
+     - Gap (dB)
+     - Model SFDR (dBc)
+     - Transistor SFDR (dBc)
+   * - tt sample 1
+     - -16.2
+     - -78.56
+     - -84.01
+     - 0
+     - 76.76
+     - 76.79
+   * - tt sample 2
+     - -21.61
+     - -76.31
+     - -76.38
+     - 0
+     - 65.17
+     - 65.17
+   * - tt sample 3
+     - -23.17
+     - -75.43
+     - -75.78
+     - 0
+     - 71.6
+     - 71.51
 
 The model's SFDR follows the transistors' within 0.1 dB in every run,
 because the largest spurs with mismatch are the fs/2 tone of the paths'
@@ -293,10 +509,50 @@ between them.
 ========
 
 The sampler, bootstrap, OTA and CMFB are drawn with the kit's PCells and
-checked by DRC and LVS in @@RUN@@. The bias and clock generator are not
-drawn.
+checked by DRC and LVS in the whole sign-off run that `.ci/run` made on a clean clone of commit 014ace1 on 2026-12-20. The bias and clock generator
+are not drawn. Each drawn cell has one row of its own, judged on its
+extracted layout at tt, ss_hot and ff_cold.
 
-@@LAYOUT_TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um^2)
+     - Row and limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - sampler
+     - 18433
+     - path gain mismatch, at most 0.01 %
+     - 1.2e-5
+     - 1.1e-5
+     - 1.3e-5
+   * - bootstrap
+     - 1870
+     - on-resistance over 1.0 to 1.8 V, at most 300 Ohm
+     - 72.1
+     - 129.0
+     - 50.1
+   * - ota
+     - 9432
+     - hold-loop phase margin, at least 60 deg
+     - 73.5
+     - 71.0
+     - 73.3
+   * - cmfb
+     - 1675
+     - output common-mode error, at most 25 mV
+     - 9.0
+     - 8.1
+     - 10.1
+
+The sampler holds its sixteen unit capacitors in a common-centroid 4 x 4
+array inside a ring of dummy units, with the two paths' switches mirrored.
+The OTA's input pair and loads are interleaved ABBA with dummies, the
+bootstrap sits in two isolated p-wells inside a vss guard ring, and the
+CMFB's two banks are mirrored. The drawn core is shown below, each cell to
+its own scale.
 
 .. image:: layout_core.png
    :width: 700
@@ -307,4 +563,31 @@ drawn.
 The following items are not met and stand on the pending list with their
 best figures.
 
-@@PENDING_TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Limit
+     - Best figure
+     - Source
+   * - stress, largest voltage across a bootstrap or sampler device
+     - 3.6 V
+     - 3.67 V at ff_cold (met at the other four corners)
+     - extracted core
+   * - path_skew, path B's sampling instant less path A's less T/2
+     - +/-2 ps
+     - -7.1 ps (tt) to +8.0 ps (ss_hot)
+     - extracted core
+   * - LVS of the bootstrap with its isolation boxes
+     - match
+     - refused by the sign-off tool; the stand-in without the box lines matches
+     - drawn layout
+   * - whole sign-off run within 200 CPU minutes and 30 minutes on 8 cores
+     - 200 CPU min
+     - 335 CPU minutes and 49 minutes
+     - the run above
+
+Each of the first two rows has three recorded attempts in the design notes.
+The stress row is missed only where the supply is the 3.6 V limit itself,
+and the path skew puts the image near -78 dBc at 15 fs/128, far inside the
+-50 dBc row, but near fs/2 the model's image reaches -58 dBc.

@@ -538,9 +538,14 @@ is large against the project's +/-2 ps but small against the skew itself.
      - 1.0002
      - 1.0002
 
-The whole run still takes 266 CPU minutes and 38 minutes of wall time on 8
-cores, of which the 25 fast spectra take 154 minutes. The item stands on the
-pending list with that figure.
+Before the model was added the whole run took 266 CPU minutes and 38
+minutes of wall time on 8 cores (257 and 36 minutes in a second run), of
+which the 25 fast spectra took 154 minutes. With the model benches and the
+2 ns step, the whole `.ci/run` of commit 014ace1 used 335 CPU minutes (user
+and system time) and 49 minutes on 8 cores. The benches that did not change
+took 15 to 25 % longer in that run than before, and the model benches with
+their fault added 32 minutes. The item stands on the pending list with these
+figures.
 
 8 Layout
 ========
@@ -632,3 +637,13 @@ otherwise.
    image of -35.75 dBc against the transistors' -35.81 dBc (a patched copy
    of the project, `signoff sim` of the model bench at tt with a 1 ns step).
    The row model_image_typical then fails, as the fault entry expects.
+
+9.6 The model's own row on the long bench
+   The row model_image_typical first read the model bench itself, so that
+   the planted fault reran a 7 to 9 minute run after every other bench, and
+   the whole run took 59 minutes on 8 cores (commit d949c5b). The row now
+   reads a bench of the fit record alone with the model run on it, which
+   takes about 2 minutes and gives the same fit (-77.55 dBc at tt in both),
+   and the whole run took 49 minutes. signoff starts the benches in the
+   order of the rows, so the model bench, whose locked row comes late,
+   still starts after the spectra.

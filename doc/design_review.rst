@@ -444,11 +444,12 @@ parameters, not the circuit. No reviewer was asked to read these changes.
        the fitted instants are 16 to 23 ps apart where the early phases are
        7 ps apart, with residues of 9.4e-4 and 2.9e-4.
      - moderate
-     - Accepted. The model's image lies within 0.4 dB of the transistors'
-       in two of the three mismatch samples and 2.0 dB above them without
-       mismatch; the third sample is 5.5 dB apart with both below
-       -75 dBc. The skew that the datasheet quotes is the function bench's,
-       not the fit's.
+     - Accepted. In the whole run of commit 014ace1 the model's image lies
+       within 0.4 dB of the transistors' in two of the three mismatch
+       samples, and 5.5 dB apart in the third with both below -75 dBc.
+       Without mismatch the model gives -77.55 dBc against the fast
+       spectrum's -79.38 dBc at tt. The skew that the datasheet quotes is
+       the function bench's, not the fit's.
      - model_image and model_image_typical rows.
    * - M3
      - The staircase fit leaves 95 uV rms of misfit, because large steps
@@ -458,10 +459,12 @@ parameters, not the circuit. No reviewer was asked to read these changes.
        (design note 9.2).
      - the fit's residual check in every model bench run.
    * - M4
-     - The model bench adds four runs of about 7 CPU minutes at tt, and its
-       planted fault one more, to a whole run already over its CPU target.
+     - The model bench adds three runs of 7 to 9 minutes at tt to a whole
+       run already over its CPU target, and its own row on that bench made
+       the planted fault rerun one more after every other bench.
      - moderate
      - The fast spectrum and the model bench's records take a 2 ns step
-       (design note 7, item d). The CI time stays on the pending list with
-       its figure.
+       (design note 7, item d), and the model's own row reads a 2 minute
+       fit-only bench (design note 9.6). The CI time stays on the pending
+       list with its figure.
      - CPU table of the README.

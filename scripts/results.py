@@ -12,6 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "cestwopathhold.toml"
+MODEL_BENCHES = ("model", "model_fit")
 
 
 def rows():
@@ -92,6 +93,9 @@ def results_table(folder):
         if typical:
             typical = [worst(row, [(None, value, None) for value in typical])[1]]
         where, value, source = worst(row, values)
+        if row["figure"].split(".")[0] in MODEL_BENCHES:
+            source = ("model against the extracted core" if row["figure"].endswith("gap_db")
+                      else "model, fitted on the extracted core")
         status = "met" if all(meets(row, value) for _, value, _ in values) else "pending"
         if partial:
             status = f"pending, {len(values)} of {len(corners())} corners ran"
@@ -184,7 +188,7 @@ def figure_values(folder, figure, runs):
         found = [(where, value) for where, value, _ in logged(folder, figure)]
     names = {corner["name"] for corner in corners()}
     if runs == "nominal":
-        return [(where, value) for where, value in found if where in names]
+        return [(where, value) for where, value in found if where.split()[0] in names and " sample " not in where]
     return [(where, value) for where, value in found if " sample " in where]
 
 
@@ -195,7 +199,7 @@ def characteristics_table(folder):
     for label, unit, figure, runs in CHARACTERISTICS:
         found = figure_values(folder, figure, runs)
         values = [value for _, value in found]
-        typical = [value for where, value in found if where == "tt"]
+        typical = [value for where, value in found if where.split()[0] == "tt" and runs == "nominal"]
         cells = ([f"{min(values):.4g}", f"{typical[0]:.4g}" if typical else "", f"{max(values):.4g}",
                   f"{len(values)} {'corners' if runs == 'nominal' else 'samples'}"] if values
                  else ["", "", "", "not run"])

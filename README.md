@@ -54,14 +54,16 @@ The top cell has these ports, in this order.
 ## 2 Results
 
 The figures below come from the whole sign-off run that `.ci/run` made on a clean clone of
-commit 51f6458 with an empty HOME, on 2026-12-20, which passed in 38 minutes of wall time on
+commit 014ace1 with an empty HOME, on 2026-12-20, which passed in 49 minutes of wall time on
 8 cores. The whole-circuit configuration ended SIGNOFF OPEN, with every failed item on
-`signoff/pending`; sampler, OTA, CMFB and the bootstrap's stand-in ended SIGNOFF PASS, and the
-bootstrap ended SIGNOFF OPEN on its LVS item (section 3). Every whole-circuit figure comes from
-the extracted core: the sampler, bootstrap, OTA and CMFB are simulated from their extracted
-layouts, the bias and clock generator, which are not drawn, from their schematics. The model is
-not built, so no figure comes from it. The tables were written by `scripts/results.py` from that
-run's report folder.
+`signoff/pending`, and both planted faults were caught; sampler, OTA, CMFB and the bootstrap's
+stand-in ended SIGNOFF PASS, and the bootstrap ended SIGNOFF OPEN on its LVS item (section 3).
+Every whole-circuit figure comes from the extracted core: the sampler, bootstrap, OTA and CMFB
+are simulated from their extracted layouts, the bias and clock generator, which are not drawn,
+from their schematics. The two model rows come from the model fitted on the extracted core
+(section 4). The tables were written by `scripts/results.py` from that run's report folder, and
+the datasheet (`doc/datasheet.rst`) gives the same run's figures as minimum, typical and maximum
+over the corners.
 
 The rows of the specification and the project's own rows are listed in the following table.
 The tt column holds the worst value at tt, over its mismatch samples where the row has them.
@@ -72,9 +74,9 @@ noise_fast runs at 125 C at each corner's process and supply.
 |---|---|---|---|---|---|
 | function_typical | <= 1 % | 0.0156 | 0.0156 (tt) | met | extracted core |
 | function_corners | <= 1 % | 0.0156 | 0.02963 (ss_hot) | met | extracted core |
-| sfdr_fast | >= 60 dBc | 82.77 | 78.38 (ff_cold) | met | extracted core |
+| sfdr_fast | >= 60 dBc | 82.61 | 78.61 (ff_cold) | met | extracted core |
 | sfdr_slow | >= 60 dBc | 82.18 | 78.49 (ff_cold) | met | extracted core |
-| image_fast | <= -50 dBc | -72.95 | -72.85 (ss_hot sample 1) | met | extracted core |
+| image_fast | <= -50 dBc | -72.82 | -72.39 (ss_hot sample 1) | met | extracted core |
 | settling_fast | <= 0.1 % | 0.002575 | 0.01628 (fs_hot) | met | extracted core |
 | noise_fast | <= 350 uV | 248.9 | 278.4 (ff_cold temp=125) | met | extracted core |
 | pm_fast | >= 60 deg | 75.62 | 71.06 (ss_hot) | met | extracted core |
@@ -84,18 +86,19 @@ noise_fast runs at 125 C at each corner's process and supply.
 | startup | <= 3 us | 0.01225 | 0.01225 (tt) | met | extracted core |
 | power_fast | <= 4 mW | 2.349 | 2.349 (tt) | met | extracted core |
 | power_slow | <= 0.6 mW | 0.4412 | 0.4412 (tt) | met | extracted core |
-| model_image | <= 3 dB | | | pending, not measured | |
-| image_fast_stretch | <= -60 dBc | -72.95 | -72.85 (ss_hot sample 1) | stretch, met | extracted core |
-| sfdr_fast_stretch | >= 66 dBc | 82.77 | 78.38 (ff_cold) | stretch, met | extracted core |
+| model_image | <= 3 dB | 0 | 0 (tt sample 1) | met | model against the extracted core |
+| image_fast_stretch | <= -60 dBc | -72.82 | -72.39 (ss_hot sample 1) | stretch, met | extracted core |
+| sfdr_fast_stretch | >= 66 dBc | 82.61 | 78.61 (ff_cold) | stretch, met | extracted core |
 | sfdr_slow_stretch | >= 66 dBc | 82.18 | 78.49 (ff_cold) | stretch, met | extracted core |
 | stress | <= 3.6 V | 3.433 | 3.673 (ff_cold) | pending | extracted core |
 | forward_function | <= 0.3 V | 0.1569 | 0.2458 (ff_cold) | met | extracted core |
-| forward_spectrum | <= 0.3 V | 0.1564 | 0.231 (ff_cold) | met | extracted core |
+| forward_spectrum | <= 0.3 V | 0.1565 | 0.2309 (ff_cold) | met | extracted core |
 | input_peak | <= 0.8 mA | 0.3823 | 0.5151 (ff_cold) | met | extracted core |
-| sfdr_fast_mismatch | >= 60 dBc | 65.12 | 63.11 (ff_cold sample 2) | met | extracted core |
+| sfdr_fast_mismatch | >= 60 dBc | 65.14 | 62.96 (ff_cold sample 2) | met | extracted core |
 | path_skew | >= -2 and <= 2 ps | -7.091 | 7.958 (ss_hot) | pending | extracted core |
 | startup_slow | <= 3 us | 1 | 1 (tt) | met | extracted core |
 | full_scale | <= 1 % | 0.08474 | 0.09816 (fs_hot) | met | extracted core |
+| model_image_typical | <= -50 dBc | -77.55 | -77.55 (tt) | met | model, fitted on the extracted core |
 
 Gain error and offset, before trim, come from the function bench at each corner. They are
 differential and referred to the input.
@@ -121,27 +124,33 @@ puts the image near -78 dBc at the specification's input frequency. Both stand o
 
 The CPU time of each bench in that run is listed in the following table. Each figure is the
 time from a run's start to its last log, with one ngspice run a core and eight at a time. The
-whole run is over the 200 CPU minutes that a two-core machine could finish within the CI limit,
-and the item stands on `signoff/pending`.
+whole `.ci/run` used 335 CPU minutes (user and system time of all its processes, read by
+`/usr/bin/time`), over the 200 CPU minutes that a two-core machine could finish within the CI
+limit, and the item stands on `signoff/pending`. The benches that did not change (loop, noise,
+settling, start-up and the slow spectrum) took 15 to 25 % longer than in the last run before the
+model was added, which used 266 CPU minutes; the model benches and their fault add 32 minutes.
 
 | Bench | Runs | CPU minutes, all runs | Longest run (s) |
 |---|---|---|---|
-| bootstrap-standin: ron | 3 | 0.3 | 7 |
-| bootstrap: ron | 3 | 0.4 | 7 |
-| cestwopathhold: fault ota_inputs_swapped | 2 | 3.6 | 112 |
-| cestwopathhold: function | 5 | 12.7 | 162 |
-| cestwopathhold: loop | 5 | 11.1 | 146 |
-| cestwopathhold: noise | 5 | 5.7 | 71 |
-| cestwopathhold: settling | 5 | 13.4 | 172 |
-| cestwopathhold: spectrum_fast | 25 | 154.2 | 406 |
-| cestwopathhold: spectrum_slow | 5 | 39.3 | 494 |
-| cestwopathhold: startup | 5 | 13.5 | 174 |
-| cestwopathhold: startup_slow | 5 | 7.8 | 100 |
-| cmfb: cm | 3 | 3.4 | 69 |
+| bootstrap-standin: ron | 3 | 0.3 | 6 |
+| bootstrap: ron | 3 | 0.3 | 6 |
+| cestwopathhold: fault early_phase_pulldown | 2 | 4.3 | 132 |
+| cestwopathhold: fault ota_inputs_swapped | 2 | 4.5 | 139 |
+| cestwopathhold: function | 5 | 12.4 | 158 |
+| cestwopathhold: loop | 5 | 13.4 | 172 |
+| cestwopathhold: model | 3 | 25.8 | 521 |
+| cestwopathhold: model_fit | 1 | 2.1 | 127 |
+| cestwopathhold: noise | 5 | 6.7 | 88 |
+| cestwopathhold: settling | 5 | 16.3 | 213 |
+| cestwopathhold: spectrum_fast | 25 | 175.7 | 471 |
+| cestwopathhold: spectrum_slow | 5 | 45.2 | 561 |
+| cestwopathhold: startup | 5 | 16.9 | 208 |
+| cestwopathhold: startup_slow | 5 | 9.2 | 127 |
+| cmfb: cm | 3 | 3.2 | 70 |
 | cmfb: fault cmfb_first_bank_phase | 1 | 0.0 | 2 |
-| ota: ota_loop | 3 | 0.6 | 14 |
+| ota: ota_loop | 3 | 0.6 | 13 |
 | sampler: match | 3 | 0.0 | 1 |
-| all | 78 | 266.1 | |
+| all | 84 | 336.9 | |
 
 ## 3 Drawn cells
 
@@ -185,7 +194,10 @@ levels under a 0.25 V tone at 15 fs/128, and `scripts/fit.py` fits each path's p
 it by least squares. The session then runs the transistor spectrum record at -1 dBFS, so both
 records see the same mismatch draws, and `scripts/model.py` runs the model in Icarus Verilog on
 the fitted parameters for the same tone. The bench prints model_image_dbc,
-transistor_image_dbc and image_gap_db, with the fitted parameters.
+transistor_image_dbc and image_gap_db, with the fitted parameters. A second command bench,
+model_fit, runs the fit record alone with the model on it; the project's row on the model's own
+image reads it, and so does the planted fault in the clock generator
+(`tests/faults/early_phase_pulldown.patch`), which must move that image past -50 dBc.
 
 `make model-test` runs the model's self-checking testbench, whose fifteen cases have answers
 known in closed form (image of a skew and of a gain mismatch in both path orders, HD3 of the
@@ -226,7 +238,7 @@ The configurations under `signoff/` are run in turn by `make test`.
 
 | Configuration      | Kind   | Judges                                                                   |
 |--------------------|--------|--------------------------------------------------------------------------|
-| cestwopathhold     | models | the locked rows of `signoff/cestwopathhold.limits.toml` and the project's own rows, on the whole circuit at five corners, with a planted circuit fault |
+| cestwopathhold     | models | the locked rows of `signoff/cestwopathhold.limits.toml` and the project's own rows, on the whole circuit at five corners, and the model against the transistors, with two planted circuit faults |
 | sampler            | analog | DRC, LVS, extraction and the path gain mismatch from the extracted capacitors |
 | bootstrap          | analog | DRC, LVS, extraction and the switch's on-resistance over the input range |
 | ota                | analog | DRC, LVS, extraction and the hold-loop phase margin of the OTA alone      |
