@@ -169,9 +169,11 @@ The figures are judged at five corners of process, supply and temperature.
 
 The characteristics below are the minimum, typical (tt) and maximum over
 the five corners, or over the fixed-seed mismatch samples where the last
-column says so. Every figure comes from the whole sign-off run that `.ci/run` made on a clean clone of commit 014ace1 on 2026-12-20, simulated with the sampler, bootstrap, OTA and CMFB as extracted
-layout and the bias and clock generator as schematic, except the model rows,
-which come from the real-number model fitted in the same run. Transistor
+column says so. Every figure comes from the whole sign-off run that
+`.ci/run` made on a clean clone of commit 014ace1 on 2026-12-20, simulated
+with the sampler, bootstrap, OTA and CMFB as extracted layout and the bias
+and clock generator as schematic, except the model rows, which come from
+the real-number model fitted in the same run. Transistor
 spectra are coherent 128-sample records at fin = 15 fs/128 and -1 dBFS.
 Noise is an estimate from .noise and kT/C at 125 C, because ngspice has no
 periodic noise analysis.
@@ -390,9 +392,10 @@ tt record of the fast spectrum bench.
 Over input frequency the model gives the following curves, from 4096-point
 records on the parameters fitted at each corner (`make model-records`, the
 fits made by that target on 2026-12-20 from the circuit of commit 79292bf,
-with the drawn cells extracted). The model has no frequency-dependent nonlinearity, so its
-SFDR with the image left out is flat over frequency. The image rises with
-frequency as the fitted sampling instants of the two paths differ.
+with the drawn cells extracted). The model has no frequency-dependent
+nonlinearity, so its SFDR with the image left out is flat over frequency.
+The image rises with frequency as the fitted sampling instants of the two
+paths differ.
 
 .. image:: model_frequency.png
    :width: 700
@@ -400,8 +403,9 @@ frequency as the fitted sampling instants of the two paths differ.
 At bin 481 of 4096 (4.70 MHz in fast mode, 0.59 MHz in slow mode) the
 model's image lies between -81.5 dBc (ff_cold) and -71.5 dBc (ss_hot) in
 fast mode and between -79.0 dBc (tt) and -76.9 dBc (ff_cold) in slow mode.
-Near fs/2 in fast mode it reaches -57.8 dBc at tt, so the image rows, which
-the specification sets at 15 fs/128, do not hold over the whole band.
+Near fs/2 in fast mode it reaches -57.8 dBc at tt. The -50 dBc image row,
+which the specification sets at 15 fs/128, therefore holds over the whole
+band in the model, and the -60 dBc stretch level does not.
 
 7 Clock requirements and path matching
 ======================================
@@ -411,8 +415,8 @@ so a duty error moves one path's instant against the other's by the error
 times the clock period. The clock must meet the duty tolerance below. The
 tolerances are the duty error and the added gain mismatch at which the
 model's image reaches each level, on the tt fit in fast mode, read from
-`doc/records/duty_limits.csv` and `doc/records/mismatch_limits.csv`. A tolerance
-of 0 means that the fitted paths already reach that level without any
+`doc/records/duty_limits.csv` and `doc/records/mismatch_limits.csv`. A
+tolerance of 0 means that the fitted paths already reach that level without any
 added error.
 
 .. list-table::
@@ -445,9 +449,9 @@ added error.
 .. image:: model_mismatch.png
    :width: 500
 
-The clock generator regenerates both phases from one receiver, so the clock
-needs CMOS levels and edges of about 0.4 ns, and its duty cycle, not its
-jitter, sets the image.
+The benches drive clk at CMOS levels through 100 Ohm with 0.375 ns edges.
+The clock generator makes both paths' phases from one receiver, so a duty
+error reaches the sampling instants in full.
 
 8 Real-number model
 ===================
@@ -461,10 +465,11 @@ ngspice session as the transistor spectrum that it is compared with, so
 that both records see the same mismatch draws.
 
 The comparison is listed below for each mismatch sample of the model bench
-in the whole sign-off run that `.ci/run` made on a clean clone of commit 014ace1 on 2026-12-20. The image gap is read as 0 when both images lie below
--70 dBc. Without mismatch, the model's own image (the model_fit bench of the
-same run) is -77.55 dBc at tt, against -79.38 dBc in the transistors' fast
-spectrum.
+in the whole sign-off run that `.ci/run` made on a clean clone of commit
+014ace1 on 2026-12-20. The image gap is read as 0 when both images lie
+below -70 dBc. Without mismatch, the model's own image (the model_fit
+bench of the same run) is -77.55 dBc at tt, against -79.38 dBc in the
+transistors' fast spectrum.
 
 .. list-table::
    :header-rows: 1
@@ -509,7 +514,8 @@ between them.
 ========
 
 The sampler, bootstrap, OTA and CMFB are drawn with the kit's PCells and
-checked by DRC and LVS in the whole sign-off run that `.ci/run` made on a clean clone of commit 014ace1 on 2026-12-20. The bias and clock generator
+checked by DRC and LVS in the whole sign-off run that `.ci/run` made on a
+clean clone of commit 014ace1 on 2026-12-20. The bias and clock generator
 are not drawn. Each drawn cell has one row of its own, judged on its
 extracted layout at tt, ss_hot and ff_cold.
 
@@ -584,8 +590,8 @@ best figures.
      - drawn layout
    * - whole sign-off run within 200 CPU minutes and 30 minutes on 8 cores
      - 200 CPU min
-     - 335 CPU minutes and 49 minutes
-     - the run above
+     - 313 CPU minutes and 46 minutes
+     - the whole run of commit b275b30, whose figures equal those above
 
 Each of the first two rows has three recorded attempts in the design notes.
 The stress row is missed only where the supply is the 3.6 V limit itself,

@@ -544,8 +544,9 @@ which the 25 fast spectra took 154 minutes. With the model benches and the
 2 ns step, the whole `.ci/run` of commit 014ace1 used 335 CPU minutes (user
 and system time) and 49 minutes on 8 cores. The benches that did not change
 took 15 to 25 % longer in that run than before, and the model benches with
-their fault added 32 minutes. The item stands on the pending list with these
-figures.
+their fault added 32 minutes. The next whole run, of commit b275b30 with
+only documents changed, used 313 CPU minutes and 46 minutes with the same
+figures. The item stands on the pending list with that run's figures.
 
 8 Layout
 ========

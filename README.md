@@ -54,7 +54,7 @@ The top cell has these ports, in this order.
 ## 2 Results
 
 The figures below come from the whole sign-off run that `.ci/run` made on a clean clone of
-commit 014ace1 with an empty HOME, on 2026-12-20, which passed in 49 minutes of wall time on
+commit b275b30 with an empty HOME, on 2026-12-20, which passed in 46 minutes of wall time on
 8 cores. The whole-circuit configuration ended SIGNOFF OPEN, with every failed item on
 `signoff/pending`, and both planted faults were caught; sampler, OTA, CMFB and the bootstrap's
 stand-in ended SIGNOFF PASS, and the bootstrap ended SIGNOFF OPEN on its LVS item (section 3).
@@ -124,33 +124,34 @@ puts the image near -78 dBc at the specification's input frequency. Both stand o
 
 The CPU time of each bench in that run is listed in the following table. Each figure is the
 time from a run's start to its last log, with one ngspice run a core and eight at a time. The
-whole `.ci/run` used 335 CPU minutes (user and system time of all its processes, read by
+whole `.ci/run` used 313 CPU minutes (user and system time of all its processes, read by
 `/usr/bin/time`), over the 200 CPU minutes that a two-core machine could finish within the CI
-limit, and the item stands on `signoff/pending`. The benches that did not change (loop, noise,
-settling, start-up and the slow spectrum) took 15 to 25 % longer than in the last run before the
-model was added, which used 266 CPU minutes; the model benches and their fault add 32 minutes.
+limit, and the item stands on `signoff/pending`. The model benches and their fault add about 32
+of those minutes. The same benches vary by up to a third from run to run on this machine (the
+loop bench took 11.1, 13.4 and 14.8 minutes in three whole runs), and the last run before the
+model was added used 257 CPU minutes.
 
 | Bench | Runs | CPU minutes, all runs | Longest run (s) |
 |---|---|---|---|
-| bootstrap-standin: ron | 3 | 0.3 | 6 |
+| bootstrap-standin: ron | 3 | 0.2 | 4 |
 | bootstrap: ron | 3 | 0.3 | 6 |
-| cestwopathhold: fault early_phase_pulldown | 2 | 4.3 | 132 |
-| cestwopathhold: fault ota_inputs_swapped | 2 | 4.5 | 139 |
-| cestwopathhold: function | 5 | 12.4 | 158 |
-| cestwopathhold: loop | 5 | 13.4 | 172 |
-| cestwopathhold: model | 3 | 25.8 | 521 |
-| cestwopathhold: model_fit | 1 | 2.1 | 127 |
-| cestwopathhold: noise | 5 | 6.7 | 88 |
-| cestwopathhold: settling | 5 | 16.3 | 213 |
-| cestwopathhold: spectrum_fast | 25 | 175.7 | 471 |
-| cestwopathhold: spectrum_slow | 5 | 45.2 | 561 |
-| cestwopathhold: startup | 5 | 16.9 | 208 |
-| cestwopathhold: startup_slow | 5 | 9.2 | 127 |
-| cmfb: cm | 3 | 3.2 | 70 |
-| cmfb: fault cmfb_first_bank_phase | 1 | 0.0 | 2 |
-| ota: ota_loop | 3 | 0.6 | 13 |
+| cestwopathhold: fault early_phase_pulldown | 2 | 3.4 | 104 |
+| cestwopathhold: fault ota_inputs_swapped | 2 | 3.5 | 109 |
+| cestwopathhold: function | 5 | 11.6 | 149 |
+| cestwopathhold: loop | 5 | 14.8 | 189 |
+| cestwopathhold: model | 3 | 26.0 | 524 |
+| cestwopathhold: model_fit | 1 | 2.2 | 131 |
+| cestwopathhold: noise | 5 | 7.9 | 97 |
+| cestwopathhold: settling | 5 | 17.6 | 237 |
+| cestwopathhold: spectrum_fast | 25 | 159.8 | 450 |
+| cestwopathhold: spectrum_slow | 5 | 42.5 | 543 |
+| cestwopathhold: startup | 5 | 17.4 | 229 |
+| cestwopathhold: startup_slow | 5 | 9.5 | 124 |
+| cmfb: cm | 3 | 2.6 | 55 |
+| cmfb: fault cmfb_first_bank_phase | 1 | 0.0 | 1 |
+| ota: ota_loop | 3 | 0.5 | 12 |
 | sampler: match | 3 | 0.0 | 1 |
-| all | 84 | 336.9 | |
+| all | 84 | 319.9 | |
 
 ## 3 Drawn cells
 
