@@ -648,3 +648,11 @@ otherwise.
    and the whole run took 49 minutes. signoff starts the benches in the
    order of the rows, so the model bench, whose locked row comes late,
    still starts after the spectra.
+
+9.7 Results tables
+   When the CPU table was widened to read the command benches' logs, it
+   counted every log command of a run, so each transient run was counted
+   twice (390 minutes for the run of commit d949c5b). It now counts only
+   the simulator's and the command's own log. The datasheet's table first
+   left out the noise row, whose runs are named by corner and 125 C; it now
+   takes any run of a corner that is not a mismatch sample.

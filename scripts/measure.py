@@ -171,15 +171,15 @@ def powers(samples):
     return spectrum
 
 
-def spectrum_figures(samples, signal_bin=SIGNAL_BIN):
+def spectrum_figures(samples, signal_bin=SIGNAL_BIN, length=RECORD):
     """SFDR, image and SNDR of a coherent record. SFDR leaves out DC and the image bin and keeps fs/2."""
     samples = np.asarray(samples, dtype=float)
-    if samples.size != RECORD:
-        raise MeasureError(f"the record holds {samples.size} held samples, not {RECORD}")
+    if samples.size != length:
+        raise MeasureError(f"the record holds {samples.size} held samples, not {length}")
     if not np.all(np.isfinite(samples)):
         raise MeasureError("a held sample is not finite")
     power = powers(samples)
-    image_bin = RECORD // 2 - signal_bin
+    image_bin = length // 2 - signal_bin
     signal = power[signal_bin]
     if signal <= 0:
         raise MeasureError("the signal bin is empty")

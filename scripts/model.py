@@ -165,10 +165,9 @@ def record(parameters, folder, fin, mode="fast", amplitude=AMPLITUDE, samples=me
 # ------------------------------------------------------------------------------
 
 def figures(samples, signal_bin):
-    """SFDR, image, SNDR and signal level of a coherent record of held samples.
-
-    sfdr_db leaves out DC and the image bin and keeps fs/2, as measure.spectrum_figures does.
-    sfdr_all_db counts every spur, the image included, and leaves out DC alone.
+    """SFDR, image, SNDR and signal level of a coherent record of held samples, as measure.spectrum_figures
+    gives them, for any even length. sfdr_all_db counts every spur, the image included, so it is the lower of
+    the SFDR and the image rejection.
     """
     samples = np.asarray(samples, dtype=float)
     count = samples.size
@@ -176,23 +175,8 @@ def figures(samples, signal_bin):
         raise MeasureError(f"a record of {count} held samples is not an even length of 8 or more")
     if not 0 < signal_bin < count // 2 or 4 * signal_bin == count:
         raise MeasureError(f"signal bin {signal_bin} of {count} is at DC, fs/2 or its own image")
-    if not np.all(np.isfinite(samples)):
-        raise MeasureError("a held sample is not finite")
-    power = measure.powers(samples)
-    image_bin = count // 2 - signal_bin
-    signal = power[signal_bin]
-    if signal <= 0:
-        raise MeasureError("the signal bin is empty")
-    spurs = np.delete(power, [0, signal_bin, image_bin])
-    others = np.delete(power, [0, signal_bin])
-    floor = np.finfo(float).tiny
-    return {
-        "sfdr_db": 10 * np.log10(signal / max(np.max(spurs), floor)),
-        "sfdr_all_db": 10 * np.log10(signal / max(np.max(others), floor)),
-        "image_dbc": 10 * np.log10(max(power[image_bin], floor) / signal),
-        "sndr_db": 10 * np.log10(signal / max(np.sum(others), floor)),
-        "signal_dbfs": 10 * np.log10(signal / ((measure.FULL_SCALE / 2) ** 2 / 2)),
-    }
+    found = measure.spectrum_figures(samples, signal_bin, count)
+    return found | {"sfdr_all_db": min(found["sfdr_db"], -found["image_dbc"])}
 
 
 def signal_bin(fin, samples, period):

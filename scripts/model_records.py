@@ -95,35 +95,36 @@ def frequency_records(folder, build):
     return rows
 
 
-def duty_records(folder, build):
-    parameters = fitted(folder, "tt", "fast")
-    rows = []
-    for bin in IMAGE_BINS:
-        for error in DUTY_ERRORS:
-            row = {"bin": bin, "fin_hz": tone(bin, "fast"), "duty_error_pct": float(error)}
-            try:
-                row |= run(parameters, build, "fast", bin, duty=0.5 + error / 100) | {"status": "ok"}
-            except MeasureError as failure:
-                row["status"] = f"failed: {failure}"
-            rows.append(row)
-    return rows
-
-
-def mismatch_records(folder, build):
+def image_sweep(folder, build, key, values, setting):
+    """Fast-mode records on the tt fit at each image bin, one for each value of the sweep; setting(parameters,
+    value) gives the parameters and the record's stimulus for that value."""
     base = fitted(folder, "tt", "fast")
     rows = []
     for bin in IMAGE_BINS:
-        for mismatch in MISMATCHES:
-            parameters = json.loads(json.dumps(base))
-            parameters["a"]["gain"] *= 1 + mismatch / 2
-            parameters["b"]["gain"] *= 1 - mismatch / 2
-            row = {"bin": bin, "fin_hz": tone(bin, "fast"), "gain_mismatch": float(mismatch)}
+        for value in values:
+            parameters, stimulus = setting(json.loads(json.dumps(base)), value)
+            row = {"bin": bin, "fin_hz": tone(bin, "fast"), key: float(value)}
             try:
-                row |= run(parameters, build, "fast", bin) | {"status": "ok"}
+                row |= run(parameters, build, "fast", bin, **stimulus) | {"status": "ok"}
             except MeasureError as failure:
                 row["status"] = f"failed: {failure}"
             rows.append(row)
     return rows
+
+
+def duty_records(folder, build):
+    return image_sweep(folder, build, "duty_error_pct", DUTY_ERRORS,
+                       lambda parameters, error: (parameters, {"duty": 0.5 + error / 100}))
+
+
+def with_mismatch(parameters, mismatch):
+    parameters["a"]["gain"] *= 1 + mismatch / 2
+    parameters["b"]["gain"] *= 1 - mismatch / 2
+    return parameters, {}
+
+
+def mismatch_records(folder, build):
+    return image_sweep(folder, build, "gain_mismatch", MISMATCHES, with_mismatch)
 
 
 def limits(rows, key):
