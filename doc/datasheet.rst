@@ -109,6 +109,11 @@ corners of section 4 lie at their edges.
      - 50
      -
      - %
+   * - Clock edge time, 0 to 100 %
+     -
+     - 0.375
+     -
+     - ns
    * - Reference current ibias
      -
      - 10
@@ -132,7 +137,8 @@ corners of section 4 lie at their edges.
 
 The clock duty cycle must be held much closer to 50 % than a plain clock
 buffer gives, because a duty error moves path A's sampling instant against
-path B's (section 7).
+path B's (section 7). Slower clock edges move the two paths' sampling
+instants apart and raise the image (section 7).
 
 4 Electrical characteristics
 ============================
@@ -176,7 +182,10 @@ and clock generator as schematic, except the model rows, which come from
 the real-number model fitted in the same run. Transistor
 spectra are coherent 128-sample records at fin = 15 fs/128 and -1 dBFS.
 Noise is an estimate from .noise and kT/C at 125 C, because ngspice has no
-periodic noise analysis.
+periodic noise analysis. It is an upper bound, because the integration
+starts at 1 Hz, where the summing nodes float in the frozen hold. In
+operation they are reset every clock period, so the held samples never see
+that low-frequency noise.
 
 .. list-table::
    :header-rows: 1
@@ -307,13 +316,13 @@ periodic noise analysis.
      - 0.4412
      - 0.6309
      - 5 corners
-   * - Start-up to settled output, fast
+   * - Start-up to settled output, fast, from vdd at 90 % of a 1 us ramp from 0 V, clock running
      - us
      - 0.01179
      - 0.01225
      - 0.01225
      - 5 corners
-   * - Start-up to settled output, slow
+   * - Start-up to settled output, slow, from vdd at 90 % of a 1 us ramp from 0 V, clock running
      - us
      - 0.2002
      - 1
@@ -337,6 +346,8 @@ periodic noise analysis.
      - 
      - 76.76
      - 3 samples
+
+After a faster supply ramp the output takes longer to settle.
 
 5 Gain error and offset before trim
 ===================================

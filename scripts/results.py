@@ -13,6 +13,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "cestwopathhold.toml"
 MODEL_BENCHES = ("model", "model_fit")
+# conditions that a row's figure holds only under, written beside its source
+STARTUP_RAMP = "from vdd at 90 % of a 1 us ramp from 0 V, clock running"
+ROW_CONDITIONS = {
+    "noise_fast": "estimate, upper bound",
+    "startup": STARTUP_RAMP,
+    "startup_slow": STARTUP_RAMP,
+}
 
 
 def rows():
@@ -96,6 +103,8 @@ def results_table(folder):
         if row["figure"].split(".")[0] in MODEL_BENCHES:
             source = ("model against the extracted core" if row["figure"].endswith("gap_db")
                       else "model, fitted on the extracted core")
+        if row["name"] in ROW_CONDITIONS:
+            source = f"{source}, {ROW_CONDITIONS[row['name']]}"
         status = "met" if all(meets(row, value) for _, value, _ in values) else "pending"
         if partial:
             status = f"pending, {len(values)} of {len(corners())} corners ran"
@@ -168,8 +177,8 @@ CHARACTERISTICS = (
     ("Hold-loop phase margin, slow", "deg", "loop.pm_slow_deg", "nominal"),
     ("Power, fast mode", "mW", "spectrum_fast.power_mw", "nominal"),
     ("Power, slow mode", "mW", "spectrum_slow.power_mw", "nominal"),
-    ("Start-up to settled output, fast", "us", "startup.settle_us", "nominal"),
-    ("Start-up to settled output, slow", "us", "startup_slow.settle_us", "nominal"),
+    (f"Start-up to settled output, fast, {STARTUP_RAMP}", "us", "startup.settle_us", "nominal"),
+    (f"Start-up to settled output, slow, {STARTUP_RAMP}", "us", "startup_slow.settle_us", "nominal"),
     ("Model image, tt, three mismatch samples", "dBc", "model.model_image_dbc", "samples"),
     ("Transistor image beside the model, tt", "dBc", "model.transistor_image_dbc", "samples"),
     ("Model SFDR, tt, three mismatch samples", "dBc", "model.model_sfdr_db", "samples"),

@@ -78,12 +78,12 @@ noise_fast runs at 125 C at each corner's process and supply.
 | sfdr_slow | >= 60 dBc | 82.18 | 78.49 (ff_cold) | met | extracted core |
 | image_fast | <= -50 dBc | -72.82 | -72.39 (ss_hot sample 1) | met | extracted core |
 | settling_fast | <= 0.1 % | 0.002575 | 0.01628 (fs_hot) | met | extracted core |
-| noise_fast | <= 350 uV | 248.9 | 278.4 (ff_cold temp=125) | met | extracted core |
+| noise_fast | <= 350 uV | 248.9 | 278.4 (ff_cold temp=125) | met | extracted core, estimate, upper bound |
 | pm_fast | >= 60 deg | 75.62 | 71.06 (ss_hot) | met | extracted core |
 | pm_slow | >= 60 deg | 82.19 | 81.05 (ss_cold) | met | extracted core |
 | pm_cm_fast | >= 45 deg | 94.88 | 93.79 (ss_cold) | met | extracted core |
 | pm_cm_slow | >= 45 deg | 91.28 | 90.83 (ss_hot) | met | extracted core |
-| startup | <= 3 us | 0.01225 | 0.01225 (tt) | met | extracted core |
+| startup | <= 3 us | 0.01225 | 0.01225 (tt) | met | extracted core, from vdd at 90 % of a 1 us ramp from 0 V, clock running |
 | power_fast | <= 4 mW | 2.349 | 2.349 (tt) | met | extracted core |
 | power_slow | <= 0.6 mW | 0.4412 | 0.4412 (tt) | met | extracted core |
 | model_image | <= 3 dB | 0 | 0 (tt sample 1) | met | model against the extracted core |
@@ -96,9 +96,11 @@ noise_fast runs at 125 C at each corner's process and supply.
 | input_peak | <= 0.8 mA | 0.3823 | 0.5151 (ff_cold) | met | extracted core |
 | sfdr_fast_mismatch | >= 60 dBc | 65.14 | 62.96 (ff_cold sample 2) | met | extracted core |
 | path_skew | >= -2 and <= 2 ps | -7.091 | 7.958 (ss_hot) | pending | extracted core |
-| startup_slow | <= 3 us | 1 | 1 (tt) | met | extracted core |
+| startup_slow | <= 3 us | 1 | 1 (tt) | met | extracted core, from vdd at 90 % of a 1 us ramp from 0 V, clock running |
 | full_scale | <= 1 % | 0.08474 | 0.09816 (fs_hot) | met | extracted core |
 | model_image_typical | <= -50 dBc | -77.55 | -77.55 (tt) | met | model, fitted on the extracted core |
+
+After a faster supply ramp the output takes longer to settle.
 
 Gain error and offset, before trim, come from the function bench at each corner. They are
 differential and referred to the input.
