@@ -460,9 +460,11 @@ added error.
 .. image:: model_mismatch.png
    :width: 500
 
-The benches drive clk at CMOS levels through 100 Ohm with 0.375 ns edges.
-The clock generator makes both paths' phases from one receiver, so a duty
-error reaches the sampling instants in full.
+The benches drive clk at CMOS levels through 100 Ohm with the edge time of
+section 3. The clock generator makes both paths' phases from one receiver,
+so a duty error reaches the sampling instants in full. Path A's instant
+follows the receiver's falling delay and path B's its rising delay, and the
+two delays part further as the clk edges slow.
 
 8 Real-number model
 ===================
